@@ -1,0 +1,76 @@
+remtap comparator offset at the lowest, middle and highest taps
+.include cells/remtap_comparator.spice
+
+.param low=0 mid=0 high=0
+
+* supplies and reference current
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vcore}
+iref avdd ibias 10u
+xbias avdd 0 ibias vbn vbnc vbp vbpc remtap_bias
+
+* clock through the real buffer, loaded by 12 more latch clock inputs
+vclk clksource 0 pulse(0 {vdd} 2n 0.1n 0.1n 9.9n 20n)
+rclk clksource clk 50
+xclock avdd 0 dvdd 0 clk clka clkd remtap_clkbuf
+cclockload clka 0 60f
+
+* taps through the ladder's source resistance, inputs through 200 ohm
+vtap1 tap1source 0 0.3625
+rtap1 tap1source tap1 469
+vin1 in1source 0 {0.3625 + low}
+rin1 in1source in1 200
+xunit1 avdd 0 dvdd 0 in1 tap1 clka vbn vbnc vbp vbpc q1 remtap_comparator
+
+vtap8 tap8source 0 1.5
+rtap8 tap8source tap8 2000
+vin8 in8source 0 {1.5 + mid}
+rin8 in8source in8 200
+xunit8 avdd 0 dvdd 0 in8 tap8 clka vbn vbnc vbp vbpc q8 remtap_comparator
+
+vtap15 tap15source 0 2.6375
+rtap15 tap15source tap15 469
+vin15 in15source 0 {2.6375 + high}
+rin15 in15source in15 200
+xunit15 avdd 0 dvdd 0 in15 tap15 clka vbn vbnc vbp vbpc q15 remtap_comparator
+
+.control
+set num_threads=1
+save v(q1) v(q8) v(q15) v(dvdd)
+
+* binary search over +/-80 mV, 11 halvings give 0.08 mV
+let lowlimit = vector(3) - 0.08
+let highlimit = vector(3) * 0 + 0.08
+let middle = vector(3) * 0
+repeat 11
+  let middle = (lowlimit + highlimit) / 2
+  let trylow = middle[0]
+  let trymid = middle[1]
+  let tryhigh = middle[2]
+  alterparam low = $&trylow
+  alterparam mid = $&trymid
+  alterparam high = $&tryhigh
+  reset
+  tran 0.05n 62n
+  * the third decision, read just before the next one
+  meas tran decision1 find v(q1) at=61.5n
+  meas tran decision8 find v(q8) at=61.5n
+  meas tran decision15 find v(q15) at=61.5n
+  meas tran core find v(dvdd) at=61.5n
+  let decision = vector(3)
+  let decision[0] = decision1
+  let decision[1] = decision8
+  let decision[2] = decision15
+  let above = decision gt (core / 2)
+  let highlimit = above * middle + (1 - above) * highlimit
+  let lowlimit = above * lowlimit + (1 - above) * middle
+  destroy all
+end
+
+let trip = 1000 * (lowlimit + highlimit) / 2
+let offset_low_mv = trip[0]
+let offset_mid_mv = trip[1]
+let offset_high_mv = trip[2]
+print offset_low_mv offset_mid_mv offset_high_mv
+.endc
+.end

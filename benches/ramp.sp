@@ -1,0 +1,58 @@
+remtap whole converter ramp
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/cells/remtap_comparator.spice
+.include @ROOT@/cells/remtap_flash.spice
+.include @ROOT@/benches/encoder_cosim.inc
+
+* supplies, references and reference current
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vcore}
+vrefp vrefp 0 2.8
+vrefn vrefn 0 0.2
+vbias bias_supply 0 {vdd}
+iref bias_supply ibias 10u
+
+* clock at avdd level through 50 ohm with 100 ps edges
+vclk clksource 0 pulse(0 {vdd} @CLOCK_DELAY@ 0.1n 0.1n @CLOCK_HIGH@ @PERIOD@)
+rclk clksource clk 50
+
+* staircase input through 200 ohm
+vin vinsource 0 pwl(@STAIRCASE@)
+rin vinsource vin 200
+
+* reset released during the warm-up decisions
+vreset rst_n 0 pwl(0 0 @RELEASE@ 0 @RELEASE_END@ {vcore})
+
+xflash avdd 0 dvdd 0 vin vrefp vrefn ibias clk clkd
++ therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10
++ therm11 therm12 therm13 therm14 therm15 remtap_flash
+xencoder dvdd 0 clkd rst_n therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8
++ therm9 therm10 therm11 therm12 therm13 therm14 therm15 code3 code2 code1 code0
++ remtap_encoder_cosim
+
+.control
+set num_threads=1
+save v(code3) v(code2) v(code1) v(code0) v(avdd) v(dvdd) v(vrefp) v(vrefn) v(bias_supply)
++ i(vavdd) i(vdvdd) i(vrefp) i(vrefn) i(vbias) v(xflash.clka)
+tran @STEP@ @STOP@
+rusage tranpoints
+
+* power over whole clock periods, every supply, both references and ibias
+let supplied = -(v(avdd)*i(vavdd) + v(dvdd)*i(vdvdd) + v(vrefp)*i(vrefp) + v(vrefn)*i(vrefn) + v(bias_supply)*i(vbias))
+meas tran power_average avg supplied from=@POWER_FROM@ to=@POWER_TO@
+let power_mw = 1e3 * power_average
+
+* the largest gate-source voltage is the clock swing on the buffer and latches
+meas tran clock_high max v(xflash.clka)
+meas tran clock_low min v(xflash.clka)
+meas tran supply find v(avdd) at=1n
+let vgs_max_v = clock_high * (clock_high ge (supply - clock_low)) + (supply - clock_low) * (clock_high lt (supply - clock_low))
+print power_mw vgs_max_v
+
+linearize v(code3) v(code2) v(code1) v(code0)
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(code3) v(code2) v(code1) v(code0)
+.endc
+.end

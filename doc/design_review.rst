@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it,
+working concrete cases by hand. A second review of the plan added four more
+cases. Each row gives the failing case, its severity, the fix or the reason
+for none, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - With NMOS pair currents folded at the top and PMOS pair currents at
+       the bottom, the preamp output common mode moved 0.15 to 0.33 V with
+       the tap, leaving the latch at tap 15 with about 0.1 V of overdrive at
+       ss_cold.
+     - serious
+     - Both polarities are summed into one pair of folding nodes. The PMOS
+       pair currents fold through NMOS cascodes and return through PMOS
+       mirrors, so each load carries a constant current.
+     - gm bench (vocm_spread_mv at every corner), delay bench (every tap)
+   * - 2
+     - At ss_cold and 3.0 V the NMOS and PMOS input windows did not overlap
+       near avdd/2 because of body effect and a 0.5 V tail stack.
+     - serious
+     - Each PMOS pair sits in its own n-well tied to its source, the input
+       devices run in weak inversion and the tail stack stays within 0.4 V.
+     - gm bench at ss_cold (gm_dev_pct and tail_margin_v)
+   * - 3
+     - A gm bench that held both outputs at a fixed voltage absorbed the
+       common-mode current and read full gm with saturated cascodes.
+     - serious
+     - The outputs are joined by a 0 V source that reads the differential
+       current, the common mode is free and the latch is attached.
+     - gm bench. The planted case with unbalanced folding currents is not
+       built yet and is listed as open.
+   * - 4
+     - The delay bench timed one polarity around a trip point known to
+       1 mV.
+     - moderate
+     - The trip point is found to 0.08 mV with the same clocking and
+       netlist, and both polarities are stepped during precharge.
+     - delay bench (both polarities at every tap)
+   * - 5
+     - The ramp's CPU time was an estimate, near the default time-out of a
+       run.
+     - serious
+     - The ramp is 240 steps of 1/16 LSB, sets its own time-out and prints
+       its CPU time and time points.
+     - ramp bench (cpu_seconds, time_points), recorded in the README
+   * - 6
+     - A planted steering source at I minus the margin moved gm by only 13
+       to 25 percent.
+     - serious
+     - The planted fault becomes the steering source drawn with half its
+       fingers.
+     - Not built yet, listed as open.
+   * - 7
+     - The planted ladder and layout faults could not fail their checks.
+     - serious
+     - The lowest comparator's reference is labelled tap2, and a via is
+       dropped from the latch's clock input.
+     - Not built yet, listed as open.
+   * - 8
+     - Rows held on the extracted layout would pass on the schematic if a
+       drawn cell lacked its layout key.
+     - serious
+     - Drawn cells get their layout keys, and an analog configuration judges
+       DRC, LVS and extraction.
+     - Not built yet (no layout), listed as open.
+   * - 9
+     - The hv gate rating of 3.3 V at 27 C is exceeded at avdd of 3.6 V.
+     - moderate
+     - No margin is claimed. The ramp prints the largest gate-source
+       voltage and the datasheet states the exceedance.
+     - ramp bench (vgs_max_v at ff_cold)
+   * - 10
+     - The latch budget read 20 uW in one table and 80 uW in the power sum,
+       and 200 ps of skew was called 0.25 LSB.
+     - minor
+     - The latch budget is 80 uW and the skew allowance is 225 ps.
+     - None needed.
+   * - 11
+     - A comparator resolving late at mid-scale switches all four code bits
+       as the output register samples, so code 15 or 0 can be registered
+       for an input between codes 7 and 8.
+     - serious
+     - The encoder captures the 15 thermometer bits in flip-flops on clkd,
+       votes and encodes the captured bits, and registers the code on the
+       next clkd edge. The code has two clkd edges of latency.
+     - ramp bench reads the code with that latency. A bench that holds the
+       input within a few microvolts of a tap is not built yet.
+   * - 12
+     - The delay bench steps the input during precharge, so the preamp's lag
+       leaves no trace, and delay_skew_ps misses the sampling skew that the
+       SNDR model needs.
+     - serious
+     - Drive each tap at the full-scale sine's slope in both directions and
+       take the sampling delay from the shift of the trip point.
+     - Still open and listed. delay_skew_ps is the spread of the latch
+       delay only.
+   * - 13
+     - After a long stay near a rail the third pair's tail must recover
+       before the decision, which steps of 50 mV never exercise.
+     - moderate
+     - The delay bench also steps from 0.2 V and 2.8 V to 2 mV past each
+       trip point, 5 ns before the clock edge, counts these in delay_max_ns
+       and gives a wrong decision 99 ns.
+     - delay bench (rail steps at every tap)
+   * - 14
+     - Extracting the preamp and latch apart leaves out the unit's own wiring
+       between them, which loads the high-impedance preamp outputs.
+     - moderate
+     - Extract remtap_comparator as a whole and use that netlist in the
+       delay, ramp and model runs; keep the preamp's own extraction for the
+       gm bench.
+     - Not built yet (no layout), listed as open.
