@@ -4,11 +4,12 @@ remtap comparator delay at 2 mV overdrive on every tap
 .param stepping=0
 .param d1=0 d2=0 d3=0 d4=0 d5=0 d6=0 d7=0 d8=0 d9=0 d10=0 d11=0 d12=0 d13=0 d14=0 d15=0
 
-* one comparator with its own input source through 200 ohm. With stepping=0
+* one comparator with its own input source through 200 ohm and its own tap
+* source through the ladder's resistance at that tap. With stepping=0
 * the input rests at the trial level; with stepping=1 it runs the sequence
 * around the trip point, each step 5 ns before a rising clock edge:
 * -50 mV to +2 mV, +50 mV to -2 mV, 0.2 V to +2 mV and 2.8 V to -2 mV.
-.subckt stepunit avdd dvdd clka vbn vbnc vbp vbpc tap q nominal=0 shift=0
+.subckt stepunit avdd dvdd clka vbn vbnc vbp vbpc q nominal=0 source=1k shift=0
 .param trip={nominal + shift}
 .param s=stepping
 vin source 0 pwl(0 {trip - s*0.05} 37n {trip - s*0.05} 37.1n {trip + s*0.002}
@@ -16,18 +17,16 @@ vin source 0 pwl(0 {trip - s*0.05} 37n {trip - s*0.05} 37.1n {trip + s*0.002}
 + 92n {trip - s*0.002} 92.1n {(1-s)*trip + s*0.2} 137n {(1-s)*trip + s*0.2} 137.1n {trip + s*0.002}
 + 152n {trip + s*0.002} 152.1n {(1-s)*trip + s*2.8} 197n {(1-s)*trip + s*2.8} 197.1n {trip - s*0.002})
 rin source in 200
+vtap tapsource 0 {nominal}
+rtap tapsource tap {source}
 xunit avdd 0 dvdd 0 in tap clka vbn vbnc vbp vbpc q remtap_comparator
 .ends stepunit
 
-* supplies, reference current and ladder
+* supplies and reference current
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vcore}
 iref avdd ibias 10u
-vrefp vrefp 0 2.8
-vrefn vrefn 0 0.2
 xbias avdd 0 ibias vbn vbnc vbp vbpc remtap_bias
-xladder vrefp vrefn 0 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5
-+ tap4 tap3 tap2 tap1 remtap_ladder
 
 * clock through the real buffer
 vclk clksource 0 pulse(0 {vdd} 2n 0.1n 0.1n 9.9n 20n)
@@ -35,21 +34,21 @@ rclk clksource clk 50
 xclock avdd 0 dvdd 0 clk clka clkd remtap_clkbuf
 
 * all fifteen units
-xstep1 avdd dvdd clka vbn vbnc vbp vbpc tap1 q1 stepunit nominal=0.3625 shift={d1}
-xstep2 avdd dvdd clka vbn vbnc vbp vbpc tap2 q2 stepunit nominal=0.525 shift={d2}
-xstep3 avdd dvdd clka vbn vbnc vbp vbpc tap3 q3 stepunit nominal=0.6875 shift={d3}
-xstep4 avdd dvdd clka vbn vbnc vbp vbpc tap4 q4 stepunit nominal=0.85 shift={d4}
-xstep5 avdd dvdd clka vbn vbnc vbp vbpc tap5 q5 stepunit nominal=1.0125 shift={d5}
-xstep6 avdd dvdd clka vbn vbnc vbp vbpc tap6 q6 stepunit nominal=1.175 shift={d6}
-xstep7 avdd dvdd clka vbn vbnc vbp vbpc tap7 q7 stepunit nominal=1.3375 shift={d7}
-xstep8 avdd dvdd clka vbn vbnc vbp vbpc tap8 q8 stepunit nominal=1.5 shift={d8}
-xstep9 avdd dvdd clka vbn vbnc vbp vbpc tap9 q9 stepunit nominal=1.6625 shift={d9}
-xstep10 avdd dvdd clka vbn vbnc vbp vbpc tap10 q10 stepunit nominal=1.825 shift={d10}
-xstep11 avdd dvdd clka vbn vbnc vbp vbpc tap11 q11 stepunit nominal=1.9875 shift={d11}
-xstep12 avdd dvdd clka vbn vbnc vbp vbpc tap12 q12 stepunit nominal=2.15 shift={d12}
-xstep13 avdd dvdd clka vbn vbnc vbp vbpc tap13 q13 stepunit nominal=2.3125 shift={d13}
-xstep14 avdd dvdd clka vbn vbnc vbp vbpc tap14 q14 stepunit nominal=2.475 shift={d14}
-xstep15 avdd dvdd clka vbn vbnc vbp vbpc tap15 q15 stepunit nominal=2.6375 shift={d15}
+xstep1 avdd dvdd clka vbn vbnc vbp vbpc q1 stepunit nominal=0.3625 source=467 shift={d1}
+xstep2 avdd dvdd clka vbn vbnc vbp vbpc q2 stepunit nominal=0.525 source=872 shift={d2}
+xstep3 avdd dvdd clka vbn vbnc vbp vbpc q3 stepunit nominal=0.6875 source=1215 shift={d3}
+xstep4 avdd dvdd clka vbn vbnc vbp vbpc q4 stepunit nominal=0.85 source=1495 shift={d4}
+xstep5 avdd dvdd clka vbn vbnc vbp vbpc q5 stepunit nominal=1.0125 source=1713 shift={d5}
+xstep6 avdd dvdd clka vbn vbnc vbp vbpc q6 stepunit nominal=1.175 source=1869 shift={d6}
+xstep7 avdd dvdd clka vbn vbnc vbp vbpc q7 stepunit nominal=1.3375 source=1962 shift={d7}
+xstep8 avdd dvdd clka vbn vbnc vbp vbpc q8 stepunit nominal=1.5 source=1994 shift={d8}
+xstep9 avdd dvdd clka vbn vbnc vbp vbpc q9 stepunit nominal=1.6625 source=1962 shift={d9}
+xstep10 avdd dvdd clka vbn vbnc vbp vbpc q10 stepunit nominal=1.825 source=1869 shift={d10}
+xstep11 avdd dvdd clka vbn vbnc vbp vbpc q11 stepunit nominal=1.9875 source=1713 shift={d11}
+xstep12 avdd dvdd clka vbn vbnc vbp vbpc q12 stepunit nominal=2.15 source=1495 shift={d12}
+xstep13 avdd dvdd clka vbn vbnc vbp vbpc q13 stepunit nominal=2.3125 source=1215 shift={d13}
+xstep14 avdd dvdd clka vbn vbnc vbp vbpc q14 stepunit nominal=2.475 source=872 shift={d14}
+xstep15 avdd dvdd clka vbn vbnc vbp vbpc q15 stepunit nominal=2.6375 source=467 shift={d15}
 
 .control
 set num_threads=1
@@ -73,12 +72,12 @@ repeat 11
     let k = k + 1
   end
   reset
-  tran 0.05n 62n
-  meas tran core find v(dvdd) at=61.5n
+  tran 0.1n 42n
+  meas tran core find v(dvdd) at=41.5n
   let k = 0
   while k < units
     let unit = k + 1
-    meas tran decided find v(q$&unit) at=61.5n
+    meas tran decided find v(q$&unit) at=41.5n
     let level[k] = decided
     let k = k + 1
   end

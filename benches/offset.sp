@@ -39,7 +39,7 @@ set num_threads=1
 save v(q1) v(q8) v(q15) v(dvdd)
 
 * binary search over +/-80 mV, 11 halvings give 0.08 mV
-let lowlimit = vector(3) - 0.08
+let lowlimit = vector(3) * 0 - 0.08
 let highlimit = vector(3) * 0 + 0.08
 let middle = vector(3) * 0
 repeat 11
@@ -51,12 +51,12 @@ repeat 11
   alterparam mid = $&trymid
   alterparam high = $&tryhigh
   reset
-  tran 0.05n 62n
-  * the third decision, read just before the next one
-  meas tran decision1 find v(q1) at=61.5n
-  meas tran decision8 find v(q8) at=61.5n
-  meas tran decision15 find v(q15) at=61.5n
-  meas tran core find v(dvdd) at=61.5n
+  tran 0.1n 42n
+  * the second decision, read just before the next one
+  meas tran decision1 find v(q1) at=41.5n
+  meas tran decision8 find v(q8) at=41.5n
+  meas tran decision15 find v(q15) at=41.5n
+  meas tran core find v(dvdd) at=41.5n
   let decision = vector(3)
   let decision[0] = decision1
   let decision[1] = decision8

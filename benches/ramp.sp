@@ -53,6 +53,6 @@ print power_mw vgs_max_v
 linearize v(code3) v(code2) v(code1) v(code0)
 set wr_singlescale
 set wr_vecnames
-wrdata codes.txt v(code3) v(code2) v(code1) v(code0)
+wrdata @CODES@ v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

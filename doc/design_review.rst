@@ -45,14 +45,16 @@ for none, and the test or run that covers it.
        1 mV.
      - moderate
      - The trip point is found to 0.08 mV with the same clocking and
-       netlist, and both polarities are stepped during precharge.
+       netlist, and both polarities are stepped during precharge. Each unit
+       has its own tap source through the ladder's resistance at its tap.
      - delay bench (both polarities at every tap)
    * - 5
      - The ramp's CPU time was an estimate, near the default time-out of a
        run.
      - serious
      - The ramp is 240 steps of 1/16 LSB, sets its own time-out and prints
-       its CPU time and time points.
+       its CPU time and time points. The first typical ramp took 48 minutes
+       of one core, so the ramp runs as four overlapping pieces in parallel.
      - ramp bench (cpu_seconds, time_points), recorded in the README
    * - 6
      - A planted steering source at I minus the margin moved gm by only 13

@@ -1,0 +1,106 @@
+# remtap
+
+remtap is a 4-bit, 50 MS/s rail-to-rail flash converter IP for the IHP SG13G2
+kit. It gives a microcontroller a fast analog watchdog and a PWM current-trip
+path on its 3.3 V pins. Fifteen comparators sit on an rppd ladder whose taps span
+0.3625 V to 2.6375 V. Each comparator is a constant-gm rail-to-rail preamp
+followed by a StrongARM latch, so its decision time hardly depends on the tap
+it sits on. The thermometer code is bubble-corrected, encoded and registered in
+the 1.2 V core domain.
+
+```
+ vrefp ──┬── remtap_ladder (16 x rppd, 8 kohm) ── vrefn
+         │ tap1 .. tap15
+ vin ────┼────────────┐
+         ▼            ▼
+   ┌── remtap_comparator x15 ─────────────────────────────┐
+   │ remtap_preamp ── outp/outn ── remtap_latch           │
+   │ (3 NMOS + 3 PMOS pairs,       (StrongARM, NAND SR,   │
+   │  one pair of folding nodes)    hv down-shift, dvdd)  │
+   └──────────────┬──────────────────────┬────────────────┘
+ ibias ─ remtap_bias (vbn vbnc vbp vbpc)  │ therm1 .. therm15
+ clk ─── remtap_clkbuf ─ clka (avdd) ─────┘
+                       └ clkd (dvdd) ─ remtap_encoder ─ code[3:0]
+ rst_n ───────────────────────────────────────┘
+```
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| avdd, avss | supply | 3.0 to 3.6 V | analog supply and ground |
+| dvdd, dvss | supply | 1.08 to 1.32 V | core supply and ground |
+| vin | input | 0.2 to 2.8 V | signal, from a 200 ohm source |
+| vrefp, vrefn | input | 2.8 V, 0.2 V | ladder ends |
+| ibias | input | 10 uA into the pin | reference current |
+| clk | input | avdd | conversion clock, comparators evaluate while it is high |
+| rst_n | input | dvdd | asynchronous reset, active low |
+| code[3:0] | output | dvdd | binary code |
+
+The encoder captures the thermometer code on the falling edge of clk (the rising
+edge of clkd), votes and encodes it, and registers the code on the next falling
+edge. The code therefore appears two falling edges after the rising edge that
+started its decision.
+
+## Results
+
+Every figure below comes from the schematic (xschem leaf cells with junction
+areas and estimated wire loads, SPICE levels above them). No layout is drawn
+yet. The run is named beside each figure. Limits are the specification's.
+
+| Figure | Limit | Typical (tt) | Run |
+|---|---|---|---|
+| gm deviation over common mode 0.2 to 2.8 V | at most 20 % | 6.8 % | `signoff sim signoff/remtap.toml gm --corner tt` |
+| output common-mode spread | at most 100 mV (plan) | 52 mV | same run |
+| offset sigma, taps 1, 8 and 15 (30 samples) | at most 15 mV | 5.4, 5.6, 5.3 mV | `signoff sim signoff/remtap.toml offset --corner tt` |
+| delay at 2 mV overdrive, worst tap and step | at most 4 ns | 0.93 ns | `signoff sim signoff/remtap.toml delay --corner tt` |
+| latch delay spread over taps | | 25 ps | same run |
+| missing codes, ramp at 50 MS/s | 0 | 0 | `make converter` |
+| largest DNL | at most 0.5 LSB | 0.058 LSB | same run |
+| power at 50 MS/s, ladder included | at most 12 mW | 6.44 mW | same run |
+| largest gate-source voltage | 3.3 V kit rating at 27 C | 3.35 V | same run |
+| missing codes, ramp at 80 MS/s (stretch) | 0 | 0 | same run |
+
+The first typical ramp ran as one piece and took 2882 s of one core for
+106940 time points, about 27 ms a time point. That is more than 30 minutes of
+one core, so the ramp now runs as four overlapping pieces in parallel. The
+split ramp gave the same codes, DNL and power and took 2867 s of CPU for
+119128 time points, 12 minutes of wall time on four cores.
+
+The corners, the model, the logic benches and the layout are not done yet.
+`signoff/pending` lists each open row and part.
+
+## Building and running
+
+`signoff` is a tool that the project needs. It runs every bench at the locked
+corners and holds each figure to the specification. Only a run whose last line
+is `SIGNOFF PASS` is signed off. Open items are listed in `signoff/pending`, and
+while any remains the run ends `SIGNOFF OPEN`.
+
+The project also needs ngspice 45 with the kit's OSDI models, xschem, Icarus
+Verilog 13, Tcl 8.6 with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+
+Build every netlist and the encoder's co-simulation, then run the whole
+converter's ramp at the typical corner:
+
+    make converter
+
+Run the tests, which is what `.ci/run` calls:
+
+    make test
+
+`make test` runs the Tcl measurement tests, prints `signoff/pending`, and runs
+`signoff run signoff/remtap.toml` over every corner. It fails on `SIGNOFF FAIL`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells | xschem leaf cells and the SPICE levels above them |
+| rtl | the encoder in SystemVerilog |
+| sim | the co-simulation wrapper of the encoder |
+| benches | ngspice decks and the ramp's Tcl command |
+| measure | Tcl measurement scripts (DNL, gm flatness) |
+| tests | tcltest cases and their inputs |
+| signoff | the sign-off configuration, the locked limits and the open items |
+| doc | design review and design failures |
