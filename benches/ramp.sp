@@ -5,6 +5,10 @@ remtap whole converter ramp
 .include @ROOT@/cells/remtap_flash.spice
 .include @ROOT@/benches/encoder_cosim.inc
 
+* KLU is used because at ss_cold the default sparse solver spent more than five
+* minutes in gmin stepping on the operating point.
+.option klu
+
 * supplies, references and reference current
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vcore}
@@ -35,7 +39,9 @@ xencoder dvdd 0 clkd rst_n therm1 therm2 therm3 therm4 therm5 therm6 therm7 ther
 set num_threads=1
 save v(code3) v(code2) v(code1) v(code0) v(avdd) v(dvdd) v(vrefp) v(vrefn) v(bias_supply)
 + i(vavdd) i(vdvdd) i(vrefp) i(vrefn) i(vbias) v(xflash.clka)
-tran @STEP@ @STOP@
+* The step is held to 1/200 of a period, because at ss_hot the step collapsed
+* to 6e-22 s at a rising clock edge and the run stopped.
+tran @STEP@ @STOP@ 0 @MAXSTEP@
 rusage tranpoints
 
 * power over whole clock periods, every supply, both references and ibias

@@ -81,6 +81,7 @@ for {set piece 0} {$piece < $pieces} {incr piece} {
         @RELEASE@ [format %.6e [expr {1.25 * $period}]] \
         @RELEASE_END@ [format %.6e [expr {1.25 * $period + 1e-10}]] \
         @STEP@ [format %.6e [expr {$period / 40.0}]] \
+        @MAXSTEP@ [format %.6e [expr {$period / 200.0}]] \
         @STOP@ [format %.6e $stop] \
         @POWER_FROM@ [format %.6e [edge $warmup]] \
         @POWER_TO@ [format %.6e [edge [expr {$warmup + $count}]]] \

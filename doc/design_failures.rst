@@ -53,3 +53,15 @@ The offset bench built its lower search limits from vector(3) less 80 mV, which
 gives -80 mV, 920 mV and 1920 mV. Taps 8 and 15 then searched the wrong
 window and returned 920 mV and 1920 mV for every sample. The limits now start
 from zero at every tap.
+
+Time step collapse in the ss_hot ramp
+-------------------------------------
+
+In the first run of every corner, the lowest piece of the ss_hot ramp stopped
+at 130 ns with "timestep too small" (6e-22 s) at a rising clock edge, naming
+the clock source's branch. A 50 fF load on clk moved the complaint to the core
+supply's branch and did not help. Holding the largest time step to 1/200 of a
+clock period let that piece run to its end (35006 time points against 28500
+for the other pieces), so the ramp now sets that step at every corner. The
+piece with 0.2 ns clock edges instead of 0.1 ns also ran, but the edges were
+kept as they are.
