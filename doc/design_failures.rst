@@ -37,6 +37,8 @@ tail pushes the tap through the tap-side device's overlap capacitance (about
 1.6 mV through 2 kohm). At tt the decision was still right at every tap, with
 0.93 ns of delay, so the circuit is unchanged for now. The rail steps stay in
 the delay bench at every corner, where a wrong decision reads as 99 ns.
+In the run of every corner no decision was wrong, and the worst delay was
+1.2 ns at ss_hot.
 
 Ramp bench given one cell
 -------------------------

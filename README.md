@@ -46,26 +46,38 @@ started its decision.
 
 Every figure below comes from the schematic (xschem leaf cells with junction
 areas and estimated wire loads, SPICE levels above them). No layout is drawn
-yet. The run is named beside each figure. Limits are the specification's.
+yet. Limits are the specification's, except the common-mode spread and the
+window overlap, which are design targets.
 
-| Figure | Limit | Typical (tt) | Run |
-|---|---|---|---|
-| gm deviation over common mode 0.2 to 2.8 V | at most 20 % | 6.8 % | `signoff sim signoff/remtap.toml gm --corner tt` |
-| output common-mode spread | at most 100 mV (plan) | 52 mV | same run |
-| offset sigma, taps 1, 8 and 15 (30 samples) | at most 15 mV | 5.4, 5.6, 5.3 mV | `signoff sim signoff/remtap.toml offset --corner tt` |
-| delay at 2 mV overdrive, worst tap and step | at most 4 ns | 0.93 ns (1.00 ns at ss_cold) | `signoff sim signoff/remtap.toml delay --corner tt` |
-| latch delay spread over taps | | 25 ps | same run |
-| missing codes, ramp at 50 MS/s | 0 | 0 | `make converter` |
-| largest DNL | at most 0.5 LSB | 0.058 LSB | same run |
-| power at 50 MS/s, ladder included | at most 12 mW | 6.44 mW | same run |
-| largest gate-source voltage | 3.3 V kit rating at 27 C | 3.35 V | same run |
-| missing codes, ramp at 80 MS/s (stretch) | 0 | 0 | same run |
+Corner figures come from the whole run of `make test` (`signoff run
+signoff/remtap.toml`) on a fresh clone. The ramp figures at ss_cold and ss_hot
+come from the run after the ramp's time step and solver were changed, as
+described in `doc/design_failures.rst`.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| gm deviation over common mode 0.2 to 2.8 V | at most 20 % | 6.8 % | 9.2 % | 7.5 % | 10.2 % |
+| output common-mode spread | at most 100 mV | 52 mV | 59 mV | 71 mV | 32 mV |
+| input window overlap | at least 0.15 V | 1.00 V | 0.60 V | 0.58 V | 1.43 V |
+| offset sigma at taps 1, 8 and 15 (30 samples) | at most 15 mV | 5.4, 5.6, 5.3 mV | | | |
+| delay at 2 mV overdrive, worst tap and step | at most 4 ns | 0.93 ns | 1.00 ns | 1.20 ns | 0.76 ns |
+| latch delay spread over taps | | 25 ps | 30 ps | 29 ps | 33 ps |
+| missing codes, ramp at 50 MS/s | 0 | 0 | RAMP_SS_COLD_MISSING | RAMP_SS_HOT_MISSING | 0 |
+| largest DNL | at most 0.5 LSB | 0.058 LSB | RAMP_SS_COLD_DNL | RAMP_SS_HOT_DNL | 0.058 LSB |
+| power at 50 MS/s, ladder included | at most 12 mW | 6.45 mW | | | 7.18 mW |
+| largest gate-source voltage | 3.3 V rating at 27 C | 3.35 V | | | 3.64 V |
+| missing codes, ramp at 80 MS/s (stretch) | 0 | 0 | | | |
+
+The offset rows are sampled at the typical corner only. The ramp's largest
+gate-source voltage at ff_cold is the clock swing at avdd of 3.6 V, which
+exceeds the kit's 3.3 V rating for half of every period.
 
 The first typical ramp ran as one piece and took 2882 s of one core for
 106940 time points, about 27 ms a time point. That is more than 30 minutes of
 one core, so the ramp now runs as four overlapping pieces in parallel. The
 split ramp gave the same codes, DNL and power and took 2867 s of CPU for
-119128 time points, 12 minutes of wall time on four cores.
+119128 time points, 12 minutes of wall time on four cores. The whole of
+`make test` took CI_TIME.
 
 The corners, the model, the logic benches and the layout are not done yet.
 `signoff/pending` lists each open row and part.
