@@ -41,7 +41,7 @@ pending:
 test: all tcltest
 	$(MAKE) --no-print-directory pending
 	signoff run $(CONFIG) | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 clean:
 	rm -rf build

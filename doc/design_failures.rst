@@ -67,3 +67,11 @@ clock period let that piece run to its end (35006 time points against 28500
 for the other pieces), so the ramp now sets that step at every corner. The
 piece with 0.2 ns clock edges instead of 0.1 ns also ran, but the edges were
 kept as they are.
+
+Slow operating point in the ss_cold ramp
+----------------------------------------
+
+In the same first run the ss_cold ramp reached its 90-minute time-out. Its
+pieces spent more than five minutes in gmin stepping on the operating point
+with the default sparse solver. The ramp now uses KLU, and in the next whole
+run the ss_cold ramp finished in 36 minutes of wall time on a loaded machine.

@@ -49,12 +49,9 @@ areas and estimated wire loads, SPICE levels above them). No layout is drawn
 yet. Limits are the specification's, except the common-mode spread and the
 window overlap, which are design targets.
 
-Corner figures come from the whole run of `make test` (`signoff run
-signoff/remtap.toml`) on a fresh clone. In that run the ramp at ss_cold timed
-out and the ramp at ss_hot stopped on a time step that was too small. The ramp's
-time step and solver were then changed, as described in
-`doc/design_failures.rst`, and a whole run since that change has not finished,
-so those two cells are blank.
+They come from one whole run of `make test` (`signoff run
+signoff/remtap.toml`) on a fresh clone, made after the ramp's time step and
+solver were changed as described in `doc/design_failures.rst`.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -64,10 +61,10 @@ so those two cells are blank.
 | offset sigma at taps 1, 8 and 15 (30 samples) | at most 15 mV | 5.4, 5.6, 5.3 mV | | | |
 | delay at 2 mV overdrive, worst tap and step | at most 4 ns | 0.93 ns | 1.00 ns | 1.20 ns | 0.76 ns |
 | latch delay spread over taps | | 25 ps | 30 ps | 29 ps | 33 ps |
-| missing codes, ramp at 50 MS/s | 0 | 0 | | | 0 |
-| largest DNL | at most 0.5 LSB | 0.058 LSB | | | 0.058 LSB |
-| power at 50 MS/s, ladder included | at most 12 mW | 6.45 mW | | | 7.18 mW |
-| largest gate-source voltage | 3.3 V rating at 27 C | 3.35 V | | | 3.64 V |
+| missing codes, ramp at 50 MS/s | 0 | 0 | 0 | 0 | 0 |
+| largest DNL | at most 0.5 LSB | 0.067 LSB | 0.067 LSB | 0.058 LSB | 0.067 LSB |
+| power at 50 MS/s, ladder included | at most 12 mW | 6.45 mW | 5.72 mW | 5.77 mW | 7.18 mW |
+| largest gate-source voltage | 3.3 V rating at 27 C | 3.35 V | 3.04 V | 3.04 V | 3.64 V |
 | missing codes, ramp at 80 MS/s (stretch) | 0 | 0 | | | |
 
 The offset rows are sampled at the typical corner only. The ramp's largest
@@ -76,10 +73,11 @@ exceeds the kit's 3.3 V rating for half of every period.
 
 The first typical ramp ran as one piece and took 2882 s of one core for
 106940 time points, about 27 ms a time point. That is more than 30 minutes of
-one core, so the ramp now runs as four overlapping pieces in parallel. The
-split ramp gave the same codes, DNL and power and took 2867 s of CPU for
-119128 time points, 12 minutes of wall time on four cores. The whole of
-`make test` took 93 minutes of wall time in its first run.
+one core, so the ramp now runs as four overlapping pieces in parallel. With the
+time step held to 1/200 of a clock period, the typical ramp takes 3337 s of CPU
+for 154035 time points, and the slowest corner, ss_cold, 3526 s for 161358. The
+ramp at 80 MS/s took 2626 s. The whole of `make test` took 58 minutes of wall
+time and 364 minutes of CPU on eight cores.
 
 The model, the logic benches and the layout are not done yet.
 `signoff/pending` lists each open row and part.
