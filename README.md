@@ -74,10 +74,10 @@ exceeds the kit's 3.3 V rating for half of every period.
 The first typical ramp ran as one piece and took 2882 s of one core for
 106940 time points, about 27 ms a time point. That is more than 30 minutes of
 one core, so the ramp now runs as four overlapping pieces in parallel. With the
-time step held to 1/200 of a clock period, the typical ramp takes 3337 s of CPU
-for 154035 time points, and the slowest corner, ss_cold, 3526 s for 161358. The
-ramp at 80 MS/s took 2626 s. The whole of `make test` took 58 minutes of wall
-time and 364 minutes of CPU on eight cores.
+time step held to 1/200 of a clock period, the typical ramp takes 3108 s of CPU
+for 154035 time points, and the slowest corner, ss_cold, 3275 s for 161358. The
+ramp at 80 MS/s took 2757 s. The whole of `make test` took 54 minutes of wall
+time and 346 minutes of CPU on eight cores.
 
 The model, the logic benches and the layout are not done yet.
 `signoff/pending` lists each open row and part.
