@@ -75,3 +75,11 @@ In the same first run the ss_cold ramp reached its 90-minute time-out. Its
 pieces spent more than five minutes in gmin stepping on the operating point
 with the default sparse solver. The ramp now uses KLU, and in the next whole
 run the ss_cold ramp finished in 36 minutes of wall time on a loaded machine.
+
+Verdict check in make test
+--------------------------
+
+The last step of `make test` accepted only a bare `SIGNOFF PASS` or
+`SIGNOFF OPEN` line, but signoff follows the verdict with a summary on the same
+line. A whole run that ended SIGNOFF OPEN therefore failed `make test`. The
+check now accepts the verdict followed by a space or the end of the line.
