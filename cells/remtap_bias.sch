@@ -4,127 +4,183 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -600 -1200 0 0 {name=p1 lab=avdd}
-C {iopin.sym} -600 -1170 0 0 {name=p2 lab=avss}
-C {iopin.sym} -600 -1140 0 0 {name=p3 lab=ibias}
-C {iopin.sym} -600 -1110 0 0 {name=p4 lab=vbn}
-C {iopin.sym} -600 -1080 0 0 {name=p5 lab=vbnc}
-C {iopin.sym} -600 -1050 0 0 {name=p6 lab=vbp}
-C {iopin.sym} -600 -1020 0 0 {name=p7 lab=vbpc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -1000 0 0 {name=MNIC l=2u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=1.1p ad=1.1p ps=8.2u pd=8.2u
+C {iopin.sym} -520 -700 0 1 {name=p1 lab=avdd}
+C {iopin.sym} -520 0 0 1 {name=p2 lab=avss}
+C {iopin.sym} 260 -330 0 1 {name=p3 lab=ibias}
+C {iopin.sym} 2380 -560 0 0 {name=p4 lab=vbn}
+C {iopin.sym} 2380 -510 0 0 {name=p5 lab=vbnc}
+C {iopin.sym} 2380 -460 0 0 {name=p6 lab=vbp}
+C {iopin.sym} 2380 -410 0 0 {name=p7 lab=vbpc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 -220 0 0 {name=MNIC l=2u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=1.1p ad=1.1p ps=8.2u pd=8.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 -1030 0 0 {name=l1 lab=ibias}
-C {lab_pin.sym} 20 -970 0 0 {name=l2 lab=ref_n}
-C {lab_pin.sym} -20 -1000 0 0 {name=l3 lab=ibias}
-C {lab_pin.sym} 20 -1000 0 0 {name=l4 lab=avss}
-T {ibias stack: two diodes give the sinks matched drain voltages} 60 -1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -900 0 0 {name=MNI l=2u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=1.1p ad=1.1p ps=8.2u pd=8.2u
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 -100 0 0 {name=MNI l=2u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=1.1p ad=1.1p ps=8.2u pd=8.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 -930 0 0 {name=l5 lab=ref_n}
-C {lab_pin.sym} 20 -870 0 0 {name=l6 lab=avss}
-C {lab_pin.sym} -20 -900 0 0 {name=l7 lab=ref_n}
-C {lab_pin.sym} 20 -900 0 0 {name=l8 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -1000 0 0 {name=MNSPC l=2u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=1.1p ad=1.1p ps=8.2u pd=8.2u
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 -220 0 0 {name=MNSPC l=2u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=1.1p ad=1.1p ps=8.2u pd=8.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 520 -1030 0 0 {name=l9 lab=vbp}
-C {lab_pin.sym} 520 -970 0 0 {name=l10 lab=sink_p}
-C {lab_pin.sym} 480 -1000 0 0 {name=l11 lab=ibias}
-C {lab_pin.sym} 520 -1000 0 0 {name=l12 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -900 0 0 {name=MNSP l=2u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=1.1p ad=1.1p ps=8.2u pd=8.2u
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 -100 0 0 {name=MNSP l=2u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=1.1p ad=1.1p ps=8.2u pd=8.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 520 -930 0 0 {name=l13 lab=sink_p}
-C {lab_pin.sym} 520 -870 0 0 {name=l14 lab=avss}
-C {lab_pin.sym} 480 -900 0 0 {name=l15 lab=ref_n}
-C {lab_pin.sym} 520 -900 0 0 {name=l16 lab=avss}
-T {10 uA into each P line replica} 560 -920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -1000 0 0 {name=MNSQC l=2u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=1.1p ad=1.1p ps=8.2u pd=8.2u
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -220 0 1 {name=MNSQC l=2u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=1.1p ad=1.1p ps=8.2u pd=8.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 920 -1030 0 0 {name=l17 lab=vbpc}
-C {lab_pin.sym} 920 -970 0 0 {name=l18 lab=sink_q}
-C {lab_pin.sym} 880 -1000 0 0 {name=l19 lab=ibias}
-C {lab_pin.sym} 920 -1000 0 0 {name=l20 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -900 0 0 {name=MNSQ l=2u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=1.1p ad=1.1p ps=8.2u pd=8.2u
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 1 {name=MNSQ l=2u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=1.1p ad=1.1p ps=8.2u pd=8.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 920 -930 0 0 {name=l21 lab=sink_q}
-C {lab_pin.sym} 920 -870 0 0 {name=l22 lab=avss}
-C {lab_pin.sym} 880 -900 0 0 {name=l23 lab=ref_n}
-C {lab_pin.sym} 920 -900 0 0 {name=l24 lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=MPRS l=2u w=12u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X as=2.64p ad=2.64p ps=16.6u pd=16.6u
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 -600 0 1 {name=MPRS l=2u w=12u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X as=2.64p ad=2.64p ps=16.6u pd=16.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 -630 0 0 {name=l25 lab=avdd}
-C {lab_pin.sym} 20 -570 0 0 {name=l26 lab=rep_p}
-C {lab_pin.sym} -20 -600 0 0 {name=l27 lab=vbp}
-C {lab_pin.sym} 20 -600 0 0 {name=l28 lab=avdd}
-T {copy of a P tail stack: vbp gives 10 uA at the tails' drain voltage} 60 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=MPRC l=0.5u w=27.5u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X as=6.05p ad=6.05p ps=35.2u pd=35.2u
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -500 0 0 {name=MPRC l=0.5u w=27.5u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X as=6.05p ad=6.05p ps=35.2u pd=35.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 -530 0 0 {name=l29 lab=rep_p}
-C {lab_pin.sym} 20 -470 0 0 {name=l30 lab=vbp}
-C {lab_pin.sym} -20 -500 0 0 {name=l31 lab=vbpc}
-C {lab_pin.sym} 20 -500 0 0 {name=l32 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -600 0 0 {name=MPBC l=2u w=4.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=1.53p ad=0.855p ps=10.36u pd=5.26u
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 1 {name=MPBC l=2u w=4.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=1.53p ad=0.855p ps=10.36u pd=5.26u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 520 -630 0 0 {name=l33 lab=avdd}
-C {lab_pin.sym} 520 -570 0 0 {name=l34 lab=vbpc}
-C {lab_pin.sym} 480 -600 0 0 {name=l35 lab=vbpc}
-C {lab_pin.sym} 520 -600 0 0 {name=l36 lab=avdd}
-T {4.5/2: vbpc about 1.2 V below avdd} 560 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MPSN l=2u w=12u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X as=2.64p ad=2.64p ps=16.6u pd=16.6u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -600 0 0 {name=MPSN l=2u w=12u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X as=2.64p ad=2.64p ps=16.6u pd=16.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 -330 0 0 {name=l37 lab=avdd}
-C {lab_pin.sym} 20 -270 0 0 {name=l38 lab=src_n}
-C {lab_pin.sym} -20 -300 0 0 {name=l39 lab=vbp}
-C {lab_pin.sym} 20 -300 0 0 {name=l40 lab=avdd}
-T {10 uA into each N line replica} 60 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MPSNC l=0.5u w=27.5u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X as=6.05p ad=6.05p ps=35.2u pd=35.2u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -500 0 0 {name=MPSNC l=0.5u w=27.5u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X as=6.05p ad=6.05p ps=35.2u pd=35.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 -230 0 0 {name=l41 lab=src_n}
-C {lab_pin.sym} 20 -170 0 0 {name=l42 lab=vbn}
-C {lab_pin.sym} -20 -200 0 0 {name=l43 lab=vbpc}
-C {lab_pin.sym} 20 -200 0 0 {name=l44 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=MPSM l=2u w=12u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X as=2.64p ad=2.64p ps=16.6u pd=16.6u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1720 -600 0 0 {name=MPSM l=2u w=12u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X as=2.64p ad=2.64p ps=16.6u pd=16.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 420 -330 0 0 {name=l45 lab=avdd}
-C {lab_pin.sym} 420 -270 0 0 {name=l46 lab=src_m}
-C {lab_pin.sym} 380 -300 0 0 {name=l47 lab=vbp}
-C {lab_pin.sym} 420 -300 0 0 {name=l48 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=MPSMC l=0.5u w=27.5u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X as=6.05p ad=6.05p ps=35.2u pd=35.2u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1720 -500 0 0 {name=MPSMC l=0.5u w=27.5u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X as=6.05p ad=6.05p ps=35.2u pd=35.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 420 -230 0 0 {name=l49 lab=src_m}
-C {lab_pin.sym} 420 -170 0 0 {name=l50 lab=vbnc}
-C {lab_pin.sym} 380 -200 0 0 {name=l51 lab=vbpc}
-C {lab_pin.sym} 420 -200 0 0 {name=l52 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNRC l=0.5u w=12u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=2.64p ad=2.64p ps=16.6u pd=16.6u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -220 0 1 {name=MNRC l=0.5u w=12u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=2.64p ad=2.64p ps=16.6u pd=16.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 -30 0 0 {name=l53 lab=vbn}
-C {lab_pin.sym} 20 30 0 0 {name=l54 lab=rep_n}
-C {lab_pin.sym} -20 0 0 0 {name=l55 lab=vbnc}
-C {lab_pin.sym} 20 0 0 0 {name=l56 lab=avss}
-T {copy of an N tail stack: vbn gives 10 uA at the tails' drain voltage} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MNRS l=2u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=1.1p ad=1.1p ps=8.2u pd=8.2u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 -100 0 0 {name=MNRS l=2u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=1.1p ad=1.1p ps=8.2u pd=8.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 70 0 0 {name=l57 lab=rep_n}
-C {lab_pin.sym} 20 130 0 0 {name=l58 lab=avss}
-C {lab_pin.sym} -20 100 0 0 {name=l59 lab=vbn}
-C {lab_pin.sym} 20 100 0 0 {name=l60 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MNBC l=2u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.612p ad=0.612p ps=4.28u pd=4.28u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 -220 0 0 {name=MNBC l=2u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.612p ad=0.612p ps=4.28u pd=4.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 520 -30 0 0 {name=l61 lab=vbnc}
-C {lab_pin.sym} 520 30 0 0 {name=l62 lab=avss}
-C {lab_pin.sym} 480 0 0 0 {name=l63 lab=vbnc}
-C {lab_pin.sym} 520 0 0 0 {name=l64 lab=avss}
-T {1.8/2: vbnc near 1.08 V, 0.33 V across the tail sources} 560 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 -1000 0 0 {name=CDN model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -1030 0 0 {name=l65 lab=vbn}
-C {lab_pin.sym} 1400 -970 0 0 {name=l66 lab=avss}
-T {36 x 36 um: about 1.9 pF on each line} 1460 -1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 -1000 0 0 {name=CDNC model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 -1030 0 0 {name=l67 lab=vbnc}
-C {lab_pin.sym} 1600 -970 0 0 {name=l68 lab=avss}
-C {sg13g2_pr/cap_cmim.sym} 1800 -1000 0 0 {name=CDP model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 -1030 0 0 {name=l69 lab=avdd}
-C {lab_pin.sym} 1800 -970 0 0 {name=l70 lab=vbp}
-C {sg13g2_pr/cap_cmim.sym} 2000 -1000 0 0 {name=CDPC model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 -1030 0 0 {name=l71 lab=avdd}
-C {lab_pin.sym} 2000 -970 0 0 {name=l72 lab=vbpc}
-T {every branch is forced by ibias, so no start-up circuit is needed} 0 -1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -390 0 1 {name=CDN model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2180 -270 0 0 {name=CDNC model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 980 -630 0 0 {name=CDP model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -360 -450 0 0 {name=CDPC model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 370 -220 0 1 {name=l1 lab=avss}
+C {lab_wire.sym} 450 -160 0 0 {name=l2 lab=ref_n}
+C {lab_pin.sym} -130 -220 0 0 {name=l3 lab=avss}
+C {lab_pin.sym} 770 -220 0 1 {name=l4 lab=avss}
+C {lab_wire.sym} -20 -160 0 0 {name=l5 lab=sink_q}
+C {lab_wire.sym} 660 -160 0 1 {name=l6 lab=sink_p}
+C {lab_wire.sym} 200 -500 0 0 {name=l7 lab=vbpc}
+C {lab_pin.sym} 770 -500 0 1 {name=l8 lab=avdd}
+C {lab_wire.sym} 660 -550 0 1 {name=l9 lab=rep_p}
+C {lab_wire.sym} 840 -420 0 0 {name=l10 lab=vbp}
+C {lab_pin.sym} 1220 -500 0 0 {name=l11 lab=vbpc}
+C {lab_pin.sym} 1390 -500 0 1 {name=l12 lab=avdd}
+C {lab_pin.sym} 1150 -220 0 0 {name=l13 lab=avss}
+C {lab_wire.sym} 1260 -550 0 1 {name=l14 lab=src_n}
+C {lab_wire.sym} 1260 -160 0 1 {name=l15 lab=rep_n}
+C {lab_wire.sym} 1220 -420 0 0 {name=l16 lab=vbn}
+C {lab_pin.sym} 1700 -600 0 0 {name=l17 lab=vbp}
+C {lab_pin.sym} 1700 -500 0 0 {name=l18 lab=vbpc}
+C {lab_pin.sym} 1870 -500 0 1 {name=l19 lab=avdd}
+C {lab_wire.sym} 1740 -550 0 1 {name=l20 lab=src_m}
+C {lab_wire.sym} 1860 -300 0 1 {name=l21 lab=vbnc}
+N 260 -220 370 -220 {lab=avss}
+N 260 -100 260 -70 {lab=avss}
+N 260 -70 260 0 {lab=avss}
+N 260 -250 260 -270 {lab=ibias}
+N 260 -270 260 -330 {lab=ibias}
+N 200 -270 260 -270 {lab=ibias}
+N 260 -270 460 -270 {lab=ibias}
+N 20 -220 200 -220 {lab=ibias}
+N 200 -220 220 -220 {lab=ibias}
+N 200 -220 200 -270 {lab=ibias}
+N 460 -270 460 -220 {lab=ibias}
+N 460 -220 620 -220 {lab=ibias}
+N 260 -190 260 -160 {lab=ref_n}
+N 260 -160 260 -130 {lab=ref_n}
+N 180 -160 260 -160 {lab=ref_n}
+N 260 -160 450 -160 {lab=ref_n}
+N 450 -160 480 -160 {lab=ref_n}
+N 20 -100 180 -100 {lab=ref_n}
+N 180 -100 220 -100 {lab=ref_n}
+N 180 -100 180 -160 {lab=ref_n}
+N 480 -160 480 -100 {lab=ref_n}
+N 480 -100 620 -100 {lab=ref_n}
+N -20 -190 -20 -160 {lab=sink_q}
+N -20 -160 -20 -130 {lab=sink_q}
+N -20 -100 -20 -70 {lab=avss}
+N -20 -70 -20 0 {lab=avss}
+N -20 -220 -130 -220 {lab=avss}
+N 660 -190 660 -160 {lab=sink_p}
+N 660 -160 660 -130 {lab=sink_p}
+N 660 -100 660 -70 {lab=avss}
+N 660 -70 660 0 {lab=avss}
+N 660 -220 770 -220 {lab=avss}
+N -20 -530 -20 -700 {lab=avdd}
+N -20 -500 -20 -530 {lab=avdd}
+N -20 -470 -20 -420 {lab=vbpc}
+N -20 -420 -20 -250 {lab=vbpc}
+N 20 -500 40 -500 {lab=vbpc}
+N 40 -500 200 -500 {lab=vbpc}
+N 200 -500 260 -500 {lab=vbpc}
+N 260 -500 620 -500 {lab=vbpc}
+N 40 -500 40 -420 {lab=vbpc}
+N 40 -420 -20 -420 {lab=vbpc}
+N -20 -420 -360 -420 {lab=vbpc}
+N -360 -480 -360 -700 {lab=avdd}
+N 660 -630 660 -700 {lab=avdd}
+N 660 -600 660 -630 {lab=avdd}
+N 660 -570 660 -550 {lab=rep_p}
+N 660 -550 660 -530 {lab=rep_p}
+N 660 -500 770 -500 {lab=avdd}
+N 660 -470 660 -420 {lab=vbp}
+N 660 -420 660 -250 {lab=vbp}
+N 660 -420 840 -420 {lab=vbp}
+N 840 -420 860 -420 {lab=vbp}
+N 860 -420 860 -600 {lab=vbp}
+N 860 -600 700 -600 {lab=vbp}
+N 860 -600 980 -600 {lab=vbp}
+N 980 -600 1220 -600 {lab=vbp}
+N 980 -660 980 -700 {lab=avdd}
+N 1260 -630 1260 -700 {lab=avdd}
+N 1260 -600 1260 -630 {lab=avdd}
+N 1260 -570 1260 -550 {lab=src_n}
+N 1260 -550 1260 -530 {lab=src_n}
+N 1260 -500 1390 -500 {lab=avdd}
+N 1260 -470 1260 -420 {lab=vbn}
+N 1260 -420 1260 -250 {lab=vbn}
+N 1260 -220 1150 -220 {lab=avss}
+N 1260 -190 1260 -160 {lab=rep_n}
+N 1260 -160 1260 -130 {lab=rep_n}
+N 1260 -100 1260 -70 {lab=avss}
+N 1260 -70 1260 0 {lab=avss}
+N 1260 -420 1220 -420 {lab=vbn}
+N 1220 -420 1080 -420 {lab=vbn}
+N 1080 -420 1000 -420 {lab=vbn}
+N 1080 -420 1080 -100 {lab=vbn}
+N 1080 -100 1220 -100 {lab=vbn}
+N 1000 -360 1000 0 {lab=avss}
+N 1740 -630 1740 -700 {lab=avdd}
+N 1740 -600 1740 -630 {lab=avdd}
+N 1740 -570 1740 -550 {lab=src_m}
+N 1740 -550 1740 -530 {lab=src_m}
+N 1740 -500 1870 -500 {lab=avdd}
+N 1740 -470 1740 -300 {lab=vbnc}
+N 1740 -300 1740 -250 {lab=vbnc}
+N 1300 -220 1680 -220 {lab=vbnc}
+N 1680 -220 1700 -220 {lab=vbnc}
+N 1680 -220 1680 -300 {lab=vbnc}
+N 1680 -300 1740 -300 {lab=vbnc}
+N 1740 -300 1860 -300 {lab=vbnc}
+N 1860 -300 2180 -300 {lab=vbnc}
+N 1740 -220 1740 -190 {lab=avss}
+N 1740 -190 1740 0 {lab=avss}
+N 2180 -240 2180 0 {lab=avss}
+N -520 -700 -360 -700 {lab=avdd}
+N -360 -700 -20 -700 {lab=avdd}
+N -20 -700 660 -700 {lab=avdd}
+N 660 -700 980 -700 {lab=avdd}
+N 980 -700 1260 -700 {lab=avdd}
+N 1260 -700 1740 -700 {lab=avdd}
+N 1740 -700 2440 -700 {lab=avdd}
+N -520 0 -20 0 {lab=avss}
+N -20 0 260 0 {lab=avss}
+N 260 0 660 0 {lab=avss}
+N 660 0 1000 0 {lab=avss}
+N 1000 0 1260 0 {lab=avss}
+N 1260 0 1740 0 {lab=avss}
+N 1740 0 2180 0 {lab=avss}
+N 2180 0 2440 0 {lab=avss}
+T {ibias stack: two diodes give the sinks matched drain voltages} 290 -336 0 0 0.2 0.2 {}
+T {10 uA into each P line replica} 760 -106 0 0 0.2 0.2 {}
+T {copy of a P tail stack: vbp gives 10 uA at the tails' drain voltage} 540 -606 0 1 0.2 0.2 {}
+T {4.5/2: vbpc about 1.2 V below avdd} -130 -506 0 1 0.2 0.2 {}
+T {10 uA into each N line replica} 1360 -606 0 0 0.2 0.2 {}
+T {copy of an N tail stack: vbn gives 10 uA at the tails' drain voltage} 1290 -276 0 0 0.2 0.2 {}
+T {1.8/2: vbnc near 1.08 V, 0.33 V across the tail sources} 1840 -226 0 0 0.2 0.2 {}
+T {36 x 36 um: about 1.9 pF on each line} 890 -396 0 1 0.2 0.2 {}
+T {every branch is forced by ibias, so no start-up circuit is needed} -520 40 0 0 0.2 0.2 {}
