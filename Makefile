@@ -1,14 +1,16 @@
 KIT_XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := remtap_preamp remtap_latch remtap_ladder remtap_bias remtap_clkbuf
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
+UNIT := build/schematic/remtap_comparator.spice
 COSIM := build/cosim/remtap_encoder
 CONFIG := signoff/remtap.toml
+PICTURES := doc/pictures/remtap_preamp.png doc/pictures/remtap_latch.png
 
-.PHONY: all netlists cosim converter test tcltest signoff pending clean
+.PHONY: all netlists cosim converter pictures test tcltest signoff pending clean
 
 all: netlists cosim
 
-netlists: $(SCHEMATICS)
+netlists: $(SCHEMATICS) $(UNIT)
 
 cosim: $(COSIM)
 
@@ -20,9 +22,21 @@ build/schematic/%.spice: cells/%.sch
 	  -o $(abspath $(@D)) $(notdir $<)
 	@test -s $@ && grep -q '^\.subckt $*' $@
 
+# The unit is listed as a cell while it is still schematic, and signoff takes a
+# listed cell's netlist whole, so its file carries its children too.
+$(UNIT): cells/remtap_comparator.spice build/schematic/remtap_preamp.spice build/schematic/remtap_latch.spice
+	cat build/schematic/remtap_preamp.spice build/schematic/remtap_latch.spice $< > $@
+
 $(COSIM): rtl/remtap_encoder.sv sim/remtap_encoder_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s remtap_encoder_cosim -o $@ $^
+
+# datasheet pictures of the schematics, committed with this rule
+pictures: $(PICTURES)
+
+doc/pictures/%.png: cells/%.sch scripts/render_schematic.sh
+	@mkdir -p $(@D)
+	scripts/render_schematic.sh $* $@
 
 # whole converter at the typical corner
 converter: all

@@ -56,13 +56,13 @@ save v(clka) v(avdd) v(dvdd) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q
 + v(q11) v(q12) v(q13) v(q14) v(q15)
 let units = 15
 
-* trip points: binary search over +/-80 mV, 11 halvings
-let lowlimit = vector(15) * 0 - 0.08
-let highlimit = vector(15) * 0 + 0.08
+* trip points: binary search over +/-40 mV, 10 halvings give 0.08 mV
+let lowlimit = vector(15) * 0 - 0.04
+let highlimit = vector(15) * 0 + 0.04
 let middle = vector(15) * 0
 let level = vector(15) * 0
 let trial = 0
-repeat 11
+repeat 10
   let middle = (lowlimit + highlimit) / 2
   let k = 0
   while k < units
@@ -72,12 +72,12 @@ repeat 11
     let k = k + 1
   end
   reset
-  tran 0.1n 42n
-  meas tran core find v(dvdd) at=41.5n
+  tran 0.1n 31.5n
+  meas tran core find v(dvdd) at=31.5n
   let k = 0
   while k < units
     let unit = k + 1
-    meas tran decided find v(q$&unit) at=41.5n
+    meas tran decided find v(q$&unit) at=31.5n
     let level[k] = decided
     let k = k + 1
   end
@@ -88,6 +88,14 @@ repeat 11
 end
 let trip = (lowlimit + highlimit) / 2
 print 1000 * trip
+
+* A search that ends at its window has not found the trip point, so the run is
+* stopped by naming a vector that does not exist.
+let at_window = (abs(trip) ge 0.0399)
+if vecmax(at_window) gt 0
+  echo "trip search ended at its window of +/-40 mV"
+  let stopped = search_window_reached
+end
 
 * step sequence around the trip points
 let k = 0

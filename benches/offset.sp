@@ -38,11 +38,11 @@ xunit15 avdd 0 dvdd 0 in15 tap15 clka vbn vbnc vbp vbpc q15 remtap_comparator
 set num_threads=1
 save v(q1) v(q8) v(q15) v(dvdd)
 
-* binary search over +/-80 mV, 11 halvings give 0.08 mV
-let lowlimit = vector(3) * 0 - 0.08
-let highlimit = vector(3) * 0 + 0.08
+* binary search over +/-40 mV, more than seven sigma, 10 halvings give 0.08 mV
+let lowlimit = vector(3) * 0 - 0.04
+let highlimit = vector(3) * 0 + 0.04
 let middle = vector(3) * 0
-repeat 11
+repeat 10
   let middle = (lowlimit + highlimit) / 2
   let trylow = middle[0]
   let trymid = middle[1]
@@ -51,12 +51,14 @@ repeat 11
   alterparam mid = $&trymid
   alterparam high = $&tryhigh
   reset
-  tran 0.1n 42n
-  * the second decision, read just before the next one
-  meas tran decision1 find v(q1) at=41.5n
-  meas tran decision8 find v(q8) at=41.5n
-  meas tran decision15 find v(q15) at=41.5n
-  meas tran core find v(dvdd) at=41.5n
+  tran 0.1n 31.5n
+  * The second decision is read at the end of its evaluation. The first one
+  * meets the SR latch as the operating point left it, half way between its
+  * states, and gave trip points up to 2 mV away.
+  meas tran decision1 find v(q1) at=31.5n
+  meas tran decision8 find v(q8) at=31.5n
+  meas tran decision15 find v(q15) at=31.5n
+  meas tran core find v(dvdd) at=31.5n
   let decision = vector(3)
   let decision[0] = decision1
   let decision[1] = decision8
@@ -68,6 +70,14 @@ repeat 11
 end
 
 let trip = 1000 * (lowlimit + highlimit) / 2
+
+* A search that ends at its window has not found the trip point, so the run is
+* stopped by naming a vector that does not exist.
+let at_window = (abs(trip) ge 39.9)
+if vecmax(at_window) gt 0
+  echo "offset search ended at its window of +/-40 mV"
+  let stopped = search_window_reached
+end
 let offset_low_mv = trip[0]
 let offset_mid_mv = trip[1]
 let offset_high_mv = trip[2]

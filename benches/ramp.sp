@@ -1,13 +1,17 @@
 remtap whole converter ramp
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/cells/remtap_comparator.spice
 .include @ROOT@/cells/remtap_flash.spice
 .include @ROOT@/benches/encoder_cosim.inc
 
 * KLU is used because at ss_cold the default sparse solver spent more than five
 * minutes in gmin stepping on the operating point.
 .option klu
+
+* A code record needs far less than the reltol of 1e-4 that the other benches
+* use. At 1e-3 and a largest step of 1/50 period the records of a tt and an
+* ss_hot piece matched those at 1e-4 sample for sample, for half the CPU time.
+.option reltol=1e-3
 
 * supplies, references and reference current
 vavdd avdd 0 {vdd}
@@ -39,8 +43,7 @@ xencoder dvdd 0 clkd rst_n therm1 therm2 therm3 therm4 therm5 therm6 therm7 ther
 set num_threads=1
 save v(code3) v(code2) v(code1) v(code0) v(avdd) v(dvdd) v(vrefp) v(vrefn) v(bias_supply)
 + i(vavdd) i(vdvdd) i(vrefp) i(vrefn) i(vbias) v(xflash.clka)
-* The step is held to 1/200 of a period, because at ss_hot the step collapsed
-* to 6e-22 s at a rising clock edge and the run stopped.
+* Without a step limit one sample 0.5 mV from its tap decided otherwise.
 tran @STEP@ @STOP@ 0 @MAXSTEP@
 rusage tranpoints
 

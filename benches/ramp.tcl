@@ -1,26 +1,7 @@
 set root [pwd]
 source [file join $root measure dnl.tcl]
-
-proc environment {name {default ""}} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {
-        return $::env($name)
-    }
-    if {$default eq ""} {
-        error "environment variable $name is not set"
-    }
-    return $default
-}
-
-# children's CPU seconds of this process, from /proc
-proc child_cpu_seconds {} {
-    set channel [open /proc/[pid]/stat r]
-    set fields [split [string trim [read $channel]] " "]
-    close $channel
-    set offset [lsearch -glob $fields "*)"]
-    set cutime [lindex $fields [expr {$offset + 14}]]
-    set cstime [lindex $fields [expr {$offset + 15}]]
-    return [expr {($cutime + $cstime) / 100.0}]
-}
+source [file join $root benches common.tcl]
+namespace import bench::*
 
 set header [environment SIGNOFF_HEADER]
 set netlist [environment SIGNOFF_NETLIST]
@@ -53,9 +34,7 @@ proc level {j} {
     return [expr {$::first + $j * $::step_volts}]
 }
 
-set deck_channel [open [file join $root benches ramp.sp] r]
-set template [read $deck_channel]
-close $deck_channel
+set template [read_file [file join $root benches ramp.sp]]
 file copy -force [file join $root build cosim remtap_encoder] [file join $folder remtap_encoder]
 cd $folder
 
@@ -81,36 +60,22 @@ for {set piece 0} {$piece < $pieces} {incr piece} {
         @RELEASE@ [format %.6e [expr {1.25 * $period}]] \
         @RELEASE_END@ [format %.6e [expr {1.25 * $period + 1e-10}]] \
         @STEP@ [format %.6e [expr {$period / 40.0}]] \
-        @MAXSTEP@ [format %.6e [expr {$period / 200.0}]] \
+        @MAXSTEP@ [format %.6e [expr {$period / 50.0}]] \
         @STOP@ [format %.6e $stop] \
         @POWER_FROM@ [format %.6e [edge $warmup]] \
         @POWER_TO@ [format %.6e [edge [expr {$warmup + $count}]]] \
         @CODES@ codes$piece.txt \
         ] $template]
-    set channel [open ramp$piece.sp w]
-    puts $channel $deck
-    close $channel
+    write_file ramp$piece.sp $deck
     lappend runs [dict create piece $piece low $low high $high begin $begin]
 }
 
 # simulate
-set before [child_cpu_seconds]
-set pipes {}
+set names {}
 foreach run $runs {
-    set piece [dict get $run piece]
-    lappend pipes [open [list | ngspice -b ramp$piece.sp >& ramp$piece.log] w]
+    lappend names ramp[dict get $run piece]
 }
-set failed 0
-foreach pipe $pipes {
-    if {[catch {close $pipe} message]} {
-        puts stderr "ngspice failed: $message"
-        set failed 1
-    }
-}
-set cpu [expr {[child_cpu_seconds] - $before}]
-if {$failed} {
-    exit 1
-}
+set cpu [simulate $names]
 
 set levels {}
 set codes {}
@@ -122,21 +87,9 @@ set vgs_max_v 0.0
 set record [open record.txt w]
 foreach run $runs {
     dict with run {}
-    set channel [open ramp$piece.log r]
-    set log [read $channel]
-    close $channel
-    foreach pattern {{(?i)\merror\M} {simulation interrupted} {timestep too small} {mismatched}} {
-        if {[regexp $pattern $log]} {
-            puts stderr "ngspice reported a failure ($pattern), see [file join $folder ramp$piece.log]"
-            exit 1
-        }
-    }
+    set log [read_file ramp$piece.log]
     foreach name {power_mw vgs_max_v} {
-        if {![regexp "(?m)^$name\\s*=\\s*(\\S+)" $log -> value($name)]
-                || ![string is double -strict $value($name)]} {
-            puts stderr "piece $piece: ngspice printed no $name"
-            exit 1
-        }
+        set value($name) [figure $log $name]
     }
     if {![regexp {Transient timepoints = (\d+)} $log -> points]} {
         puts stderr "piece $piece: ngspice printed no time-point count"
@@ -151,43 +104,13 @@ foreach run $runs {
     }
 
     # code record of this piece
-    set channel [open codes$piece.txt r]
-    set rows [split [string trim [read $channel]] \n]
-    close $channel
-    set times {}
-    set words {}
-    set flags {}
-    foreach row [lrange $rows 1 end] {
-        if {[llength $row] != 5} {
-            puts stderr "codes$piece.txt: unexpected row '$row'"
-            exit 1
-        }
-        lassign $row time bit3 bit2 bit1 bit0
-        # the bridges give half of vcore for an unknown bit, which reads as 0
-        # here and is counted
-        set code 0
-        set unknown 0
-        foreach bit [list $bit3 $bit2 $bit1 $bit0] {
-            set share [expr {$bit / $env(SIGNOFF_VCORE)}]
-            if {$share > 0.25 && $share < 0.75} {
-                set unknown 1
-            }
-            set code [expr {2 * $code + ($share >= 0.75)}]
-        }
-        lappend flags $unknown
-        lappend times $time
-        lappend words $code
-    }
-    set index 0
+    set piece_record [read_codes codes$piece.txt $env(SIGNOFF_VCORE)]
     set from [expr {$piece == 0 ? $low : $low + 1}]
     for {set j $from} {$j <= $high} {incr j} {
         set i [expr {$j - $begin}]
         set when [expr {[edge [expr {$warmup + $i}]] + 1.75 * $period}]
-        while {$index < [llength $times] - 1 && [lindex $times [expr {$index + 1}]] <= $when} {
-            incr index
-        }
-        set code [lindex $words $index]
-        incr unknown_samples [lindex $flags $index]
+        lassign [code_at $piece_record $when] time code unknown
+        incr unknown_samples $unknown
         lappend levels [level $j]
         lappend codes $code
         puts $record [format "%.6f %d" [level $j] $code]

@@ -63,10 +63,21 @@ In the first run of every corner, the lowest piece of the ss_hot ramp stopped
 at 130 ns with "timestep too small" (6e-22 s) at a rising clock edge, naming
 the clock source's branch. A 50 fF load on clk moved the complaint to the core
 supply's branch and did not help. Holding the largest time step to 1/200 of a
-clock period let that piece run to its end (35006 time points against 28500
-for the other pieces), so the ramp now sets that step at every corner. The
-piece with 0.2 ns clock edges instead of 0.1 ns also ran, but the edges were
-kept as they are.
+clock period let that piece run to its end, at about twice the CPU time.
+
+The collapse was reproduced on that piece alone with the ramp's settings of
+that run (reltol 1e-4, largest step left at its default of 0.5 ns): it stopped
+at the same edge after 2435 time points. With a largest step of 0.4 ns (1/50
+of a period) the same piece ran to its end at reltol 1e-4 and at 1e-3.
+
+Two settings were tried against the cause on the failing piece, each alone.
+A minimum breakpoint interval of 0.1 fs (minbreak), which would merge a clock
+corner with an event of the encoder's bridges at nearly the same instant, and
+40 iterations for each transient step in place of 10 (itl4). Both runs stopped
+at the same instant after the same 2435 time points, so the collapse is
+neither two breakpoints nor the iteration limit, and its cause is still not
+known. The ramp keeps the largest step of 1/50 period, which its code records
+need in any case (see below).
 
 Slow operating point in the ss_cold ramp
 ----------------------------------------
@@ -83,3 +94,66 @@ The last step of `make test` accepted only a bare `SIGNOFF PASS` or
 `SIGNOFF OPEN` line, but signoff follows the verdict with a summary on the same
 line. A whole run that ended SIGNOFF OPEN therefore failed `make test`. The
 check now accepts the verdict followed by a space or the end of the line.
+
+Ramp CPU time
+-------------
+
+The whole CI took 346 CPU-minutes, of which the five ramps took about 265. One
+ramp piece (64 samples at tt) was measured alone before anything was changed.
+With reltol 1e-4 and a largest step of 1/200 period it took 625 s for 39330
+time points. About 130 of the 470 time points of each clock period fall in the
+nanosecond after each clock edge, and the step limit sets the floor of 10 a
+nanosecond everywhere else.
+
+The trials on that piece, compared sample for sample with the code record of
+the first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - largest step
+     - CPU
+     - time points
+     - code record
+   * - 1e-4
+     - 1/200 period
+     - 625 s
+     - 39330
+     - reference
+   * - 1e-3
+     - 1/200 period
+     - 409 s
+     - 25118
+     - equal
+   * - 1e-3
+     - 1/50 period
+     - 308 s
+     - 16089
+     - equal
+   * - 1e-3
+     - none
+     - 286 s
+     - 14015
+     - one sample differs
+
+Without a step limit the sample at 1.012 V, 0.5 mV below tap 5, decided
+otherwise. The ramp now runs at reltol 1e-3 with a largest step of 1/50
+period. The pieces' warm-up and lead were left as they are, because they
+add only 12 percent and keep the history of every recorded decision equal to
+that of the whole ramp.
+
+Offset and delay searches
+-------------------------
+
+Each trial of the offset and delay searches simulated two decisions and read
+the second 41.5 ns after the start, in the next precharge. The decision is now
+read at 31.5 ns, at the end of its own evaluation, and the window is 40 mV
+each way with 10 halvings, which keeps the step of 0.08 mV. On three mismatch
+samples at tt the trip points were equal to those of the old search at every
+tap, for 85 s of CPU against 125 s.
+
+Reading the first decision instead, 21.5 ns after the start, moved the trip
+points by up to 2 mV on the same samples. The first decision meets the SR
+latch as the operating point left it, half way between its states, so the
+second one is kept.

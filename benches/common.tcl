@@ -1,0 +1,117 @@
+namespace eval bench {
+    namespace export environment child_cpu_seconds read_file write_file simulate figure read_codes code_at
+}
+
+proc bench::environment {name {default ""}} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    if {$default eq ""} {
+        error "environment variable $name is not set"
+    }
+    return $default
+}
+
+# children's CPU seconds of this process, from /proc
+proc bench::child_cpu_seconds {} {
+    set channel [open /proc/[pid]/stat r]
+    set fields [split [string trim [read $channel]] " "]
+    close $channel
+    set offset [lsearch -glob $fields "*)"]
+    set cutime [lindex $fields [expr {$offset + 14}]]
+    set cstime [lindex $fields [expr {$offset + 15}]]
+    return [expr {($cutime + $cstime) / 100.0}]
+}
+
+proc bench::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc bench::write_file {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+# Runs each deck in its own ngspice side by side in the current folder and
+# returns the CPU seconds they took. A deck that fails, or whose log shows an
+# error, stops the bench.
+proc bench::simulate {names} {
+    set before [child_cpu_seconds]
+    set pipes {}
+    foreach name $names {
+        lappend pipes [open [list | ngspice -b $name.sp >& $name.log] w]
+    }
+    set failed 0
+    foreach pipe $pipes {
+        if {[catch {close $pipe} message]} {
+            puts stderr "ngspice failed: $message"
+            set failed 1
+        }
+    }
+    set cpu [expr {[child_cpu_seconds] - $before}]
+    foreach name $names {
+        set log [read_file $name.log]
+        foreach pattern {{(?i)\merror\M} {simulation interrupted} {timestep too small} {mismatched}} {
+            if {[regexp $pattern $log]} {
+                puts stderr "ngspice reported a failure ($pattern), see [file join [pwd] $name.log]"
+                set failed 1
+            }
+        }
+    }
+    if {$failed} {
+        exit 1
+    }
+    return $cpu
+}
+
+# a figure that ngspice printed as "name = number"
+proc bench::figure {log name} {
+    if {![regexp "(?m)^$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
+        error "ngspice printed no $name"
+    }
+    return $value
+}
+
+# Reads the four code bits written by wrdata and returns one list of time,
+# code and an unknown flag for each row. The bridges give half of vcore for
+# an unknown bit, which reads as 0 here and is flagged.
+proc bench::read_codes {path vcore} {
+    set rows [split [string trim [read_file $path]] \n]
+    set record {}
+    foreach row [lrange $rows 1 end] {
+        if {[llength $row] != 5} {
+            error "$path: unexpected row '$row'"
+        }
+        lassign $row time bit3 bit2 bit1 bit0
+        set code 0
+        set unknown 0
+        foreach bit [list $bit3 $bit2 $bit1 $bit0] {
+            set share [expr {$bit / $vcore}]
+            if {$share > 0.25 && $share < 0.75} {
+                set unknown 1
+            }
+            set code [expr {2 * $code + ($share >= 0.75)}]
+        }
+        lappend record [list $time $code $unknown]
+    }
+    if {[llength $record] == 0} {
+        error "$path: no code record"
+    }
+    return $record
+}
+
+# the last row of a code record at or before a time
+proc bench::code_at {record when} {
+    set found [lindex $record 0]
+    foreach row $record {
+        if {[lindex $row 0] > $when} {
+            break
+        }
+        set found $row
+    }
+    return $found
+}
