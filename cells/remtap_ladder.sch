@@ -22,24 +22,24 @@ C {iopin.sym} -140 325 0 1 {name=p15 lab=tap4}
 C {iopin.sym} -140 415 0 1 {name=p16 lab=tap3}
 C {iopin.sym} -140 505 0 1 {name=p17 lab=tap2}
 C {iopin.sym} -140 595 0 1 {name=p18 lab=tap1}
-C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=Rdummy_top w=4e-6 l=7.42e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -710 0 0 {name=R16 w=4e-6 l=7.42e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -620 0 0 {name=R15 w=4e-6 l=7.42e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -530 0 0 {name=R14 w=4e-6 l=7.42e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -440 0 0 {name=R13 w=4e-6 l=7.42e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -350 0 0 {name=R12 w=4e-6 l=7.42e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -260 0 0 {name=R11 w=4e-6 l=7.42e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -170 0 0 {name=R10 w=4e-6 l=7.42e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -80 0 0 {name=R9 w=4e-6 l=7.42e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 10 0 0 {name=R8 w=4e-6 l=7.42e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R7 w=4e-6 l=7.42e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 190 0 0 {name=R6 w=4e-6 l=7.42e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 280 0 0 {name=R5 w=4e-6 l=7.42e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 370 0 0 {name=R4 w=4e-6 l=7.42e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 460 0 0 {name=R3 w=4e-6 l=7.42e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 550 0 0 {name=R2 w=4e-6 l=7.42e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 640 0 0 {name=R1 w=4e-6 l=7.42e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 730 0 0 {name=Rdummy_bottom w=4e-6 l=7.42e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=Rdummy_top w=8e-6 l=3.71e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -710 0 0 {name=R16 w=8e-6 l=3.71e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -620 0 0 {name=R15 w=8e-6 l=3.71e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -530 0 0 {name=R14 w=8e-6 l=3.71e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -440 0 0 {name=R13 w=8e-6 l=3.71e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -350 0 0 {name=R12 w=8e-6 l=3.71e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -260 0 0 {name=R11 w=8e-6 l=3.71e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -170 0 0 {name=R10 w=8e-6 l=3.71e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -80 0 0 {name=R9 w=8e-6 l=3.71e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 10 0 0 {name=R8 w=8e-6 l=3.71e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R7 w=8e-6 l=3.71e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 190 0 0 {name=R6 w=8e-6 l=3.71e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 280 0 0 {name=R5 w=8e-6 l=3.71e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 370 0 0 {name=R4 w=8e-6 l=3.71e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 460 0 0 {name=R3 w=8e-6 l=3.71e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 550 0 0 {name=R2 w=8e-6 l=3.71e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 640 0 0 {name=R1 w=8e-6 l=3.71e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 730 0 0 {name=Rdummy_bottom w=8e-6 l=3.71e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {capa.sym} -60 -635 0 1 {name=Cwire15 value=5f}
 C {capa.sym} -60 -545 0 1 {name=Cwire14 value=5f}
 C {capa.sym} -60 -455 0 1 {name=Cwire13 value=5f}
@@ -159,6 +159,6 @@ N -300 385 -300 475 {lab=avss}
 N -300 475 -300 565 {lab=avss}
 N -300 565 -300 655 {lab=avss}
 N -300 655 -300 785 {lab=avss}
-T {segments 4 x 7.42 um rppd, 500 ohm each, 30 um2 keeps the mismatch under the ladder's share of the error budget} -360 -950 0 0 0.25 0.25 {}
+T {segments 8 x 3.71 um rppd, 125 ohm each, a quarter of the first ladder's resistance, which cuts the input pairs' kick on the taps by four} -360 -950 0 0 0.25 0.25 {}
 T {end dummies keep the first and last segments in the same surroundings as the rest} 150 -822 0 0 0.25 0.25 {}
 T {wire load per tap: about 5 fF of metal to the comparator unit} -360 -910 0 0 0.25 0.25 {}

@@ -157,3 +157,84 @@ Reading the first decision instead, 21.5 ns after the start, moved the trip
 points by up to 2 mV on the same samples. The first decision meets the SR
 latch as the operating point left it, half way between its states, so the
 second one is kept.
+
+The ladder's kick
+-----------------
+
+Under the full-scale sine of the SNDR row (-0.5 dBFS, 23.39 MHz) with the
+clock held low, the skew bench on the first preamp at tt moved tap 8 by
+202 mV. The sampling delays, taken from the source's crossing of each tap's
+static level to the preamp output's zero crossing, spread from 1392 ps
+(tap 15, falling) to 2544 ps (tap 7, falling), 1152 ps against the allowance
+of 225 ps. Fifteen input pairs, whose tails follow the input, couple its slope
+into the 8 kohm ladder, and each PMOS pair's n-well, tied to its tail,
+follows the input as well.
+
+Each trial below ran the skew bench at tt, one change at a time on top of the
+row before, unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Spread
+     - Tap 8 motion
+   * - ladder of a quarter of the resistance alone
+     - 491 ps
+     - 59 mV
+   * - PMOS pairs' bodies on avdd alone
+     - 783 ps
+     - 112 mV
+   * - both
+     - 543 ps
+     - 32 mV
+   * - fold sinks at 3I (2.2I before), mirror at half width
+     - 487 ps
+     - 31 mV
+   * - PMOS pairs at half width, load resistance halved
+     - 364 ps
+     - 23 mV
+   * - NMOS pairs at half width, PMOS pairs at a quarter
+     - 325 ps
+     - 8 mV
+   * - lighter fold cascodes, smaller mirror, more fold current (each alone)
+     - 317 to 369 ps
+     - 8 mV
+   * - load resistance restored (26.5 kohm)
+     - 359 ps
+     - 8 mV
+   * - 10, 20 and 30 kohm in each NMOS pair drain
+     - 310, 251 and 184 ps
+     - 8 mV
+   * - PMOS pairs at 12 um, 30 kohm
+     - 214 ps
+     - 10 mV
+   * - PMOS pairs at 12 um, 40 kohm
+     - 211 ps
+     - 10 mV
+
+The fold-current and mirror trials barely moved the spread, because what was
+left is structural. An AC run of the preamp alone, with the PMOS pairs at a
+quarter of their width, gave 609 ps of delay at a common mode of 0.36 V, where
+only the PMOS pairs conduct, and 359 ps at 2.64 V, where only the NMOS pairs
+do. The PMOS pairs' signal passes the fold cascode's source node and the hv
+PMOS mirror before it reaches the fold node, which the NMOS pairs drive
+directly. Taps 1 to 3 were therefore up to 125 ps later than mid-scale and
+taps 13 to 15 up to 113 ps earlier. A resistor between the NMOS pairs' drains
+and the fold nodes adds one pole to the NMOS path only. With 40 kohm the AC
+delay is 742 to 810 ps over the whole common-mode range.
+
+Halving the load resistance bought only 60 ps and cut the gain from 2.8 to
+1.4, which would multiply the latch's share of the offset, so it was undone.
+The smaller input devices sit in moderate inversion, where gm no longer
+follows the current alone. With the PMOS pairs at a quarter of their width the
+NMOS pairs gave 1.3 times their gm, and gm deviated by 18 percent at ss_cold.
+PMOS pairs of 12 um restore the balance (10.6 percent at ss_cold).
+
+The 30 kohm design missed at ss_hot (274 ps), where the hv PMOS mirror is
+slowest. With 40 kohm the skew bench gave 211 ps at tt, 180 ps at ss_cold,
+180 ps at ss_hot and 184 ps at ff_cold, which is the design kept. The
+remaining spread is the curvature of the sine near its peaks. A preamp whose
+delay acts like a time constant τ shifts a crossing near a peak by about
+τ²ω² times the tap's distance from mid-scale over the local slope, later when
+rising and earlier when falling at tap 15, and the other way at tap 1.

@@ -60,9 +60,9 @@ for none, and the test or run that covers it.
      - A planted steering source at I minus the margin moved gm by only 13
        to 25 percent.
      - serious
-     - The planted fault becomes the steering source drawn with half its
-       fingers.
-     - Not built yet, listed as open.
+     - The planted fault became the steering source drawn with half its
+       fingers, and was then replaced (row 19).
+     - See row 19.
    * - 7
      - The planted ladder and layout faults could not fail their checks.
      - serious
@@ -96,17 +96,19 @@ for none, and the test or run that covers it.
      - The encoder captures the 15 thermometer bits in flip-flops on clkd,
        votes and encodes the captured bits, and registers the code on the
        next clkd edge. The code has two clkd edges of latency.
-     - ramp bench reads the code with that latency. A bench that holds the
-       input within a few microvolts of a tap is not built yet.
+     - ramp bench reads the code with that latency. The metastability bench
+       holds the input within 1.2 uV of the trip level of unit 8 at tt and
+       ss_hot (row metastable_codes).
    * - 12
      - The delay bench steps the input during precharge, so the preamp's lag
        leaves no trace, and delay_skew_ps misses the sampling skew that the
        SNDR model needs.
      - serious
-     - Drive each tap at the full-scale sine's slope in both directions and
-       take the sampling delay from the shift of the trip point.
-     - Still open and listed. delay_skew_ps is the spread of the latch
-       delay only.
+     - The sampling-skew bench runs the full-scale sine on the whole
+       converter with the clock held low and takes each tap's sampling
+       delay, rising and falling, from its preamp output's zero crossing.
+     - skew bench at every corner (row sampling_skew). delay_skew_ps stays
+       the spread of the latch delay only.
    * - 13
      - After a long stay near a rail the third pair's tail must recover
        before the decision, which steps of 50 mV never exercise.
@@ -124,3 +126,88 @@ for none, and the test or run that covers it.
        delay, ramp and model runs; keep the preamp's own extraction for the
        gm bench.
      - Not built yet (no layout), listed as open.
+
+A review of the landed converter and a simulation of the ladder's kick added
+the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 15
+     - The leaf schematics were grids of unconnected devices joined only by
+       net labels, so the pairs, tails, folding and mirrors could not be seen.
+     - moderate
+     - Each leaf is redrawn as a circuit, with wires for local connections
+       and labels only for ports and long nets.
+     - The sorted netlists before and after the redraw are equal device for
+       device. ``make pictures`` renders the preamp and the latch.
+   * - 16
+     - CI took 346 CPU-minutes, so on a machine of 2 cores it could not land
+       within its 120 minutes, and the next parts add about 60 more.
+     - serious
+     - The ramp runs at reltol 1e-3 with a largest step of 1/50 period, whose
+       code records matched those at 1e-4 sample for sample. The offset and
+       delay searches read the second decision at the end of its evaluation.
+     - ``.ci/run`` on a clean clone, CPU time of each bench recorded in the
+       README.
+   * - 17
+     - The offset and delay rows named the latch, while the unit that is drawn
+       and extracted is the comparator.
+     - moderate
+     - The rows name remtap_comparator, which is listed with a netlist that
+       holds its children while it is schematic.
+     - offset and delay benches
+   * - 18
+     - Sampling delays taken from an AC group delay are one small-signal
+       figure a tap, equal for both directions, while the ramp moves too
+       slowly to test them at all.
+     - serious
+     - The skew bench takes them from one transient of the real sine on the
+       whole converter. The model's delays are to come from the same kind of
+       run.
+     - skew bench. The model is not built yet.
+   * - 19
+     - The half-finger steering fault moved gm by about 17 percent, inside
+       the limit, and a constant folding imbalance cancels in the difference
+       of the plus and minus 1 mV sweeps, so neither fault could fail.
+     - serious
+     - The NMOS steering pair's gates are tied to a fixed bias, so the third
+       PMOS pair never switches on near avss, and one fold sink is sized to
+       starve near avss.
+     - gm bench under each fault at every corner.
+   * - 20
+     - One missing bottom code costs only 2.3 dB of SNDR, above the row's
+       23 dB, so the ladder-label fault could not fail the sndr row.
+     - serious
+     - The fault is to be aimed at the model's missing codes at tt.
+     - Not built yet, with the model.
+   * - 21
+     - With unknown inputs and clock, a reset of the output register alone
+       leaves the capture register's unknown bits to reach the code.
+     - serious
+     - rst_n clears the capture register too.
+     - The reset test in Icarus is not built yet.
+   * - 22
+     - A skew bench that drove every tap at 0.18 V/ns overstated the delay
+       at taps 1 and 15, where the sine's slope is 0.068 V/ns.
+     - minor
+     - The skew bench runs the real sine, so each tap sees its own slope.
+     - skew bench
+   * - 23
+     - The ladder's kick. Under the full-scale sine with the clock held low,
+       the input pairs of fifteen preamps coupled the input's slope into the
+       8 kohm ladder and moved tap 8 by 202 mV. The sampling delays spread
+       over 1152 ps at tt against 225 ps.
+     - serious
+     - A ladder of a quarter of the resistance, the PMOS pairs' bodies on
+       avdd, smaller input pairs, and a 40 kohm resistor in each NMOS pair
+       drain that delays the NMOS path to match the PMOS pairs' folded path
+       (Design failures, The ladder's kick).
+     - skew bench at every corner (row sampling_skew).
+
