@@ -1,6 +1,9 @@
 remtap comparator delay at 2 mV overdrive on every tap
 .include cells/remtap_comparator.spice
 
+* At ss_cold the default sparse solver stalls on these decks, so KLU is used.
+.option klu
+
 .param stepping=0
 .param d1=0 d2=0 d3=0 d4=0 d5=0 d6=0 d7=0 d8=0 d9=0 d10=0 d11=0 d12=0 d13=0 d14=0 d15=0
 

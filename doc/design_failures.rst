@@ -238,3 +238,21 @@ remaining spread is the curvature of the sine near its peaks. A preamp whose
 delay acts like a time constant τ shifts a crossing near a peak by about
 τ²ω² times the tap's distance from mid-scale over the local slope, later when
 rising and earlier when falling at tap 15, and the other way at tap 1.
+
+The smaller input pairs cost offset margin. With the design kept, the offset
+bench gave 10.0, 13.1 and 8.9 mV at taps 1, 8 and 15 over 30 samples at tt,
+against 5.4, 5.6 and 5.3 mV before, because the input gm fell from 85 to
+55 uS and the gain from 4.5 to 2.9. Mirror devices of the old width (12 and
+12.8 um) gave 9.5, 13.6 and 9.7 mV on the same samples, so the mirror is not
+what sets it, and they moved the ss_hot spread to 248 ps. They were not kept.
+
+Sampling skew at the crossings
+------------------------------
+
+The first run of ``make crossings`` (schematic) met gm and delay at all five
+crossing corners, but the sampling-skew spread reached 301 ps with fast MOS
+and slow passives, 277 ps at ss and -40 C with avdd at 3.6 V, and 226 ps at
+ss and 105 C with the core at 1.32 V. The 40 kohm rppd that delays the NMOS
+path is a passive, while the path it balances runs through an hv PMOS mirror,
+so the balance holds only while resistors and transistors move together. The
+case is listed as open.
