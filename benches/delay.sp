@@ -1,7 +1,8 @@
 remtap comparator delay at 2 mV overdrive on every tap
 .include cells/remtap_comparator.spice
 
-* At ss_cold the default sparse solver stalls on these decks, so KLU is used.
+* KLU is used because at ss_cold the run with the default sparse solver had
+* taken 12 CPU-minutes when it was stopped, against 7.6 for the whole run with KLU.
 .option klu
 
 .param stepping=0
