@@ -60,7 +60,7 @@ These figures come from one run of ``make crossings``, which runs the
 shortest bench of each block (gm for the preamp, delay for the comparator
 unit, skew for the whole flash) at corners that cross the specification's
 ranges beyond the locked corners. The corners are defined in
-``crossings/remtap_crossings.toml``. A row shown as missed there is kept here
+``offline/remtap_offline.toml``. A row shown as missed there is kept here
 as it was measured.
 
 .. list-table::
