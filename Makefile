@@ -1,14 +1,19 @@
 KIT_XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+KIT_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 CELLS := remtap_preamp remtap_latch remtap_ladder remtap_bias remtap_clkbuf
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 UNIT := build/schematic/remtap_comparator.spice
 COSIM := build/cosim/remtap_encoder
+LAYOUT := build/layout/remtap_comparator.gds
+LVS_NETLISTS := build/layout/lvs/remtap_preamp.spice build/layout/lvs/remtap_comparator.spice
 CONFIG := signoff/remtap.toml
+UNIT_CONFIG := signoff/remtap_comparator.toml
 PICTURES := doc/pictures/remtap_preamp.png doc/pictures/remtap_latch.png
 
-.PHONY: all netlists cosim converter pictures test tcltest signoff pending clean
+.PHONY: all netlists cosim layout layout-rules converter pictures crossings clocked-skew test tcltest signoff pending clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(SCHEMATICS) $(UNIT)
 
@@ -27,16 +32,58 @@ build/schematic/%.spice: cells/%.sch
 $(UNIT): cells/remtap_comparator.spice build/schematic/remtap_preamp.spice build/schematic/remtap_latch.spice
 	cat build/schematic/remtap_preamp.spice build/schematic/remtap_latch.spice $< > $@
 
+# one GDS holds the unit and its preamp subcell
+layout: $(LAYOUT) $(LVS_NETLISTS)
+
+# Magic exits 0 when its script fails, so the rule checks for the GDS itself.
+$(LAYOUT): layout/remtap_comparator.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(KIT_MAGICRC) $<
+	@test -s $@ || { echo "the layout script wrote no $@" >&2; exit 1; }
+
+# the drawn cells are matched without their estimated wire loads
+build/layout/lvs/%.spice: build/schematic/%.spice
+	@mkdir -p $(@D)
+	grep -iv '^cwire' $< > $@
+
+# own measurement of the substrate-tie distance and wide-metal spacing, which
+# fails on a tie farther than 20 um or on any violation
+layout-rules: $(LAYOUT)
+	$(PYTHON_EXE) measure/layout_rules.py $< remtap_comparator | tee build/layout_rules.txt
+	@awk '$$1 == "lub_max_distance_um" { lub = $$3 } \
+	  $$1 == "wide_space_violations" || $$1 == "kit_drc_violations" { bad += $$3; seen++ } \
+	  END { if (lub == "" || seen != 2 || lub > 20 || bad > 0) { print "layout rules not met" > "/dev/stderr"; exit 1 } }' \
+	  build/layout_rules.txt
+
+doc/pictures/remtap_comparator_layout.png: $(LAYOUT) scripts/render_layout.py
+	klayout -zz -r scripts/render_layout.py
+
 $(COSIM): rtl/remtap_encoder.sv sim/remtap_encoder_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s remtap_encoder_cosim -o $@ $^
 
 # datasheet pictures of the schematics, committed with this rule
-pictures: $(PICTURES)
+pictures: $(PICTURES) doc/pictures/remtap_comparator_layout.png
 
 doc/pictures/%.png: cells/%.sch scripts/render_schematic.sh
 	@mkdir -p $(@D)
 	scripts/render_schematic.sh $* $@
+
+# shortest bench of each block at the crossings of the specification's
+# ranges, outside CI, with the results table written to doc/crossings.rst
+CROSSINGS := ss_cold_high,ff_hot_low,ff_slow_passives,ss_fast_passives,ss_hot_high_core
+
+crossings: all
+	@mkdir -p build
+	signoff sim offline/remtap_offline.toml gm delay skew --corner $(CROSSINGS) \
+	  --out build/crossings | tee build/crossings.log
+	tclsh scripts/crossings_table.tcl build/crossings/spec/values.csv build/crossings.log \
+	  doc/crossings.rst
+
+# the skew bench confirmed with the latches clocked at taps 1, 8 and 15
+clocked-skew: all
+	signoff sim offline/remtap_offline.toml clocked --corner tt,ss_cold,ss_hot,ff_cold \
+	  --out build/clocked | tee build/clocked.log
 
 # whole converter at the typical corner
 converter: all
@@ -47,13 +94,16 @@ tcltest:
 
 signoff: all
 	signoff run $(CONFIG)
+	signoff run $(UNIT_CONFIG)
 
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: all tcltest
+test: all tcltest layout-rules
 	$(MAKE) --no-print-directory pending
+	signoff run $(UNIT_CONFIG) | tee build/signoff_unit.log
+	@tail -n 1 build/signoff_unit.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 	signoff run $(CONFIG) | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
