@@ -7,6 +7,7 @@ UNIT := build/schematic/remtap_comparator.spice
 COSIM := build/cosim/remtap_encoder
 LAYOUT := build/layout/remtap_comparator.gds
 LVS_NETLISTS := build/layout/lvs/remtap_preamp.spice build/layout/lvs/remtap_comparator.spice
+EXTRACTED := build/extracted/merged/remtap_preamp.spice build/extracted/merged/remtap_comparator.spice
 CONFIG := signoff/remtap.toml
 UNIT_CONFIG := signoff/remtap_comparator.toml
 PICTURES := doc/pictures/remtap_preamp.png doc/pictures/remtap_latch.png
@@ -33,7 +34,7 @@ $(UNIT): cells/remtap_comparator.spice build/schematic/remtap_preamp.spice build
 	cat build/schematic/remtap_preamp.spice build/schematic/remtap_latch.spice $< > $@
 
 # one GDS holds the unit and its preamp subcell
-layout: $(LAYOUT) $(LVS_NETLISTS)
+layout: $(LAYOUT) $(LVS_NETLISTS) $(EXTRACTED)
 
 # Magic exits 0 when its script fails, so the rule checks for the GDS itself.
 $(LAYOUT): layout/remtap_comparator.tcl
@@ -45,6 +46,13 @@ $(LAYOUT): layout/remtap_comparator.tcl
 build/layout/lvs/%.spice: build/schematic/%.spice
 	@mkdir -p $(@D)
 	grep -iv '^cwire' $< > $@
+
+# Magic extracts every finger as a device of its own, which made the unit
+# simulate twice as slowly, so the simulated netlists have their fingers merged.
+build/extracted/merged/%.spice: $(LAYOUT) $(LVS_NETLISTS) scripts/merge_fingers.tcl
+	signoff extract $(UNIT_CONFIG) $*
+	@mkdir -p $(@D)
+	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
 # own measurement of the substrate-tie distance and wide-metal spacing, which
 # fails on a tie farther than 20 um or on any violation

@@ -256,3 +256,54 @@ ss and 105 C with the core at 1.32 V. The 40 kohm rppd that delays the NMOS
 path is a passive, while the path it balances runs through an hv PMOS mirror,
 so the balance holds only while resistors and transistors move together. The
 case is listed as open.
+
+Extracted unit twice as slow to simulate
+----------------------------------------
+
+Magic extracts every finger as a device of its own, so the drawn unit came out
+with 194 MOS devices against 57 in its schematic, and 586 wiring capacitors.
+On that netlist a ramp piece had used 9 CPU-minutes where the whole piece
+took 4.6 on the schematic, which would have put the five ramps near
+200 CPU-minutes. The simulated netlist now has its fingers merged by
+``scripts/merge_fingers.tcl`` (66 devices, every capacitor kept), which
+signoff takes as the project's own extraction after matching it against the
+schematic. The gm bench gave the same figures on both netlists to the last
+digit, and the skew bench took 174 s at tt, as on the schematic.
+
+Sampling skew on the extracted unit
+-----------------------------------
+
+The drawn unit carries more capacitance on the NMOS side than the schematic's
+estimates did (33 to 61 fF on the tails, the drain resistors' own capacitance),
+so the 40 kohm drain resistors overcompensated. The skew bench gave 517 ps at
+tt, with tap 15 the latest. Three values were tried on the extracted unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drain resistor
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - 40 kohm (6 segments)
+     - 517 ps
+     -
+     -
+     -
+   * - 26.7 kohm (4 segments)
+     - 262 ps
+     -
+     -
+     -
+   * - 20 kohm (3 segments)
+     - 198 ps
+     - 238 ps
+     - 331 ps
+     - 189 ps
+
+The 20 kohm design is kept. At ss_hot tap 15 alone crosses 276 ps later when
+rising than when falling, which is the curvature term of the longer delay of
+the drawn preamp, so no resistor value closes the slow corners. A faster
+preamp (lighter tails and low nodes, or more current) is what is left, and the
+row stays open with its best figure.

@@ -206,8 +206,9 @@ the cases below.
        over 1152 ps at tt against 225 ps.
      - serious
      - A ladder of a quarter of the resistance, the PMOS pairs' bodies on
-       avdd, smaller input pairs, and a 40 kohm resistor in each NMOS pair
+       avdd, smaller input pairs, and a 20 kohm resistor in each NMOS pair
        drain that delays the NMOS path to match the PMOS pairs' folded path
        (Design failures, The ladder's kick).
-     - skew bench at every corner (row sampling_skew).
+     - skew bench at every corner (row sampling_skew), met at tt and
+       ff_cold on the extracted unit and open at ss_cold and ss_hot.
 

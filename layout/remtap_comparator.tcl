@@ -38,8 +38,8 @@ set sizes {
     MNCM             1.8   2      1
     RLP              0.5  52      4
     RLN              0.5  52      4
-    RDP              0.5  76.92   6
-    RDN              0.5  76.92   6
+    RDP              0.5  38.46   3
+    RDN              0.5  38.46   3
     Mtail            4     0.45   2
     Minp             3     0.5    2
     Minn             3     0.5    2

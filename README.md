@@ -5,18 +5,22 @@ kit. It gives a microcontroller a fast analog watchdog and a PWM current-trip
 path on its 3.3 V pins. Fifteen comparators sit on an rppd ladder whose taps span
 0.3625 V to 2.6375 V. Each comparator is a constant-gm rail-to-rail preamp
 followed by a StrongARM latch, so its decision time hardly depends on the tap
-it sits on. The thermometer code is bubble-corrected, encoded and registered in
-the 1.2 V core domain.
+it sits on. The ladder's low resistance and a delay-matching resistor in each
+NMOS pair's drain make every tap sample the input at nearly the same instant.
+The thermometer code is bubble-corrected, encoded and registered in the 1.2 V
+core domain. The comparator unit is drawn in Magic, and every run simulates
+its extracted netlist.
 
 ```
- vrefp ──┬── remtap_ladder (16 x rppd, 8 kohm) ── vrefn
+ vrefp ──┬── remtap_ladder (16 x rppd, 2 kohm) ── vrefn
          │ tap1 .. tap15
  vin ────┼────────────┐
          ▼            ▼
    ┌── remtap_comparator x15 ─────────────────────────────┐
    │ remtap_preamp ── outp/outn ── remtap_latch           │
    │ (3 NMOS + 3 PMOS pairs,       (StrongARM, NAND SR,   │
-   │  one pair of folding nodes)    hv down-shift, dvdd)  │
+   │  one pair of folding nodes,    hv down-shift, dvdd)  │
+   │  delay-matched NMOS path)                            │
    └──────────────┬──────────────────────┬────────────────┘
  ibias ─ remtap_bias (vbn vbnc vbp vbpc)  │ therm1 .. therm15
  clk ─── remtap_clkbuf ─ clka (avdd) ─────┘
@@ -89,11 +93,12 @@ corners and holds each figure to the specification. Only a run whose last line
 is `SIGNOFF PASS` is signed off. Open items are listed in `signoff/pending`, and
 while any remains the run ends `SIGNOFF OPEN`.
 
-The project also needs ngspice 45 with the kit's OSDI models, xschem, Icarus
-Verilog 13, Tcl 8.6 with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+The project also needs ngspice 45 with the kit's OSDI models, xschem, Magic,
+netgen, KLayout with its Python module, Icarus Verilog 13, Tcl 8.6 with tcltest
+and tcllib, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
-Build every netlist and the encoder's co-simulation, then run the whole
-converter's ramp at the typical corner:
+Build every netlist, the layout and the encoder's co-simulation, then run the
+whole converter's ramp at the typical corner:
 
     make converter
 
@@ -101,18 +106,28 @@ Run the tests, which is what `.ci/run` calls:
 
     make test
 
-`make test` runs the Tcl measurement tests, prints `signoff/pending`, and runs
-`signoff run signoff/remtap.toml` over every corner. It fails on `SIGNOFF FAIL`.
+`make test` runs the Tcl tests and the layout-rule measurement, prints
+`signoff/pending`, and runs `signoff run` on `signoff/remtap_comparator.toml`
+(the drawn unit) and on `signoff/remtap.toml` (every row). It fails on
+`SIGNOFF FAIL`.
+
+Longer runs are make targets outside CI, with their results recorded here or
+in `doc/`: `make crossings` (the shortest bench of each block at the crossings
+of the specification's ranges, written to `doc/crossings.rst`), `make
+clocked-skew` (the clocked check of the sampling delays) and `make pictures`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | xschem leaf cells and the SPICE levels above them |
+| layout | the Magic script that draws the comparator unit |
 | rtl | the encoder in SystemVerilog |
 | sim | the co-simulation wrapper of the encoder |
-| benches | ngspice decks and the ramp's Tcl command |
-| measure | Tcl measurement scripts (DNL, gm flatness) |
-| tests | tcltest cases and their inputs |
-| signoff | the sign-off configuration, the locked limits and the open items |
-| doc | design review and design failures |
+| benches | ngspice decks and the Tcl commands of the ramp, metastability and clocked benches |
+| measure | measurement scripts (DNL, gm flatness, layout rules) |
+| tests | tcltest cases, their inputs and the planted faults |
+| signoff | the two sign-off configurations, the locked limits and the open items |
+| offline | the configuration of the runs outside CI |
+| scripts | picture and table generators |
+| doc | design review, design failures, crossings and pictures |
