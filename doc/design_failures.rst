@@ -307,3 +307,14 @@ rising than when falling, which is the curvature term of the longer delay of
 the drawn preamp, so no resistor value closes the slow corners. A faster
 preamp (lighter tails and low nodes, or more current) is what is left, and the
 row stays open with its best figure.
+
+CI time with the drawn unit
+---------------------------
+
+The first clean run of ``.ci/run`` with the drawn unit took 232 CPU-minutes,
+of which the five ramps took 137, although a tt ramp had taken 1112 s alone.
+signoff counts each run as one core, but each ramp started four ngspice
+pieces, so about 20 runs shared the 8 cores, and the contention made every
+process slower. With two pieces a ramp the next clean run took 216
+CPU-minutes (ramps 125) with the same code records, which is still over the
+aim of 190.

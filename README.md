@@ -48,43 +48,76 @@ started its decision.
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells with junction
-areas and estimated wire loads, SPICE levels above them). No layout is drawn
-yet. Limits are the specification's, except the common-mode spread and the
-window overlap, which are design targets.
-
-They come from one whole run of `make test` (`signoff run
-signoff/remtap.toml`) on a fresh clone, made after the ramp's time step and
-solver were changed as described in `doc/design_failures.rst`.
+Every figure below comes from a whole run of `bash .ci/run` on a fresh clone
+with an empty HOME (`make test`, that is `signoff run` on both configurations),
+made on the commit that runs the ramp as two pieces. A run on the commit
+before it gave the same figures and code records, with 0.001 mW less power at
+tt. The comparator unit and
+its preamp are simulated from their extracted layout, with capacitance only.
+The ladder, bias generator and clock buffer are still schematics with junction
+areas and estimated wire loads. Limits are the specification's, except the
+common-mode spread, the window overlap, the sampling skew and the
+metastability row, which are design targets or rows of the project's own.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| gm deviation over common mode 0.2 to 2.8 V | at most 20 % | 6.8 % | 9.2 % | 7.5 % | 10.2 % |
-| output common-mode spread | at most 100 mV | 52 mV | 59 mV | 71 mV | 32 mV |
-| input window overlap | at least 0.15 V | 1.00 V | 0.60 V | 0.58 V | 1.43 V |
-| offset sigma at taps 1, 8 and 15 (30 samples) | at most 15 mV | 5.4, 5.6, 5.3 mV | | | |
-| delay at 2 mV overdrive, worst tap and step | at most 4 ns | 0.93 ns | 1.00 ns | 1.20 ns | 0.76 ns |
-| latch delay spread over taps | | 25 ps | 30 ps | 29 ps | 33 ps |
+| gm deviation over common mode 0.2 to 2.8 V | at most 20 % | 10.3 % | 13.1 % | 8.9 % | 8.1 % |
+| output common-mode spread | at most 100 mV | 82 mV | 97 mV | 108 mV | 31 mV |
+| input window overlap | at least 0.15 V | 0.72 V | 0.36 V | 0.22 V | 1.20 V |
+| offset sigma at taps 1, 8 and 15 (30 samples) | at most 15 mV | 9.8, 8.8, 7.5 mV | | | |
+| delay at 2 mV overdrive, worst tap and step | at most 4 ns | 1.03 ns | 1.14 ns | 1.49 ns | 0.77 ns |
+| latch delay spread over taps | | 14 ps | 17 ps | 51 ps | 11 ps |
+| sampling-skew spread under the full-scale sine | at most 225 ps | 198 ps | 238 ps | 331 ps | 189 ps |
+| largest tap motion under that sine | | 13.8 mV | 13.1 mV | 14.1 mV | 13.0 mV |
+| codes other than 7 or 8, input within 1.2 uV of tap 8's trip | 0 | 0 | | 0 | |
 | missing codes, ramp at 50 MS/s | 0 | 0 | 0 | 0 | 0 |
-| largest DNL | at most 0.5 LSB | 0.067 LSB | 0.067 LSB | 0.058 LSB | 0.067 LSB |
-| power at 50 MS/s, ladder included | at most 12 mW | 6.45 mW | 5.72 mW | 5.77 mW | 7.18 mW |
-| largest gate-source voltage | 3.3 V rating at 27 C | 3.35 V | 3.04 V | 3.04 V | 3.64 V |
+| largest DNL | at most 0.5 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB |
+| power at 50 MS/s, ladder included | at most 12 mW | 10.46 mW | 9.33 mW | 9.36 mW | 11.66 mW |
+| largest gate-source voltage | 3.3 V rating at 27 C | 3.33 V | 3.03 V | 3.03 V | 3.63 V |
 | missing codes, ramp at 80 MS/s (stretch) | 0 | 0 | | | |
 
-The offset rows are sampled at the typical corner only. The ramp's largest
+The offset rows are sampled at the typical corner only. A DNL of 0 LSB means
+that every code is exactly 16 ramp steps of 1/16 LSB wide. The sampling skew
+misses at ss_cold and ss_hot and stands in `signoff/pending` with its
+attempts, which `doc/design_failures.rst` records. The ramp's largest
 gate-source voltage at ff_cold is the clock swing at avdd of 3.6 V, which
 exceeds the kit's 3.3 V rating for half of every period.
 
-The first typical ramp ran as one piece and took 2882 s of one core for
-106940 time points, about 27 ms a time point. That is more than 30 minutes of
-one core, so the ramp now runs as four overlapping pieces in parallel. With the
-time step held to 1/200 of a clock period, the typical ramp takes 3108 s of CPU
-for 154035 time points, and the slowest corner, ss_cold, 3275 s for 161358. The
-ramp at 80 MS/s took 2757 s. The whole of `make test` took 54 minutes of wall
-time and 346 minutes of CPU on eight cores.
+The drawn unit, judged by `signoff/remtap_comparator.toml` in the same run:
 
-The model, the logic benches and the layout are not done yet.
-`signoff/pending` lists each open row and part.
+| Figure | Value |
+|---|---|
+| DRC (kit deck) and LVS (netgen) of remtap_preamp and remtap_comparator | clean, matched |
+| area of the unit and of its preamp | 15751 um2, 11335 um2 |
+| extracted wiring capacitance of the unit and of its preamp | 777 fF, 669 fF |
+| unit delay at 2 mV on tap 8, worst of tt, ss_hot and ff_cold | 1.46 ns |
+| largest distance from N+ to a substrate tie (own script, LU.b) | 18.6 um |
+| spaces beside wide metal below the rule (own script), kit DRC markers | 0, 0 |
+
+The planted faults are each caught in that run: the dropped clock via fails
+LVS, and the steering pair on a fixed bias and the starved fold sinks fail
+gm_flatness. The crossings of the specification's ranges are recorded in
+`doc/crossings.rst` (schematic, before the unit was drawn).
+
+The clocked check (`make clocked-skew`, schematic, tt, before the unit was
+drawn) found the decisions of taps 1, 8 and 15 flipping at sampling delays of
+752 and 779 ps, 822 and 834 ps, and 912 and 764 ps (rising and falling), a
+spread of 160 ps. The skew bench on that design's schematic (a trial netlist
+that differed only in a few wire-load estimates) gave 1095 and 1217 ps,
+1179 and 1197 ps, and 1278 and 1068 ps, a spread of 211 ps over all taps. The
+clocked figures sit about 350 ps earlier because they are taken from the clock
+source's edge, so they include the clock buffer and the latch's aperture,
+which every tap shares.
+
+That run of `.ci/run` took 34 minutes of wall time and 216 CPU-minutes on
+8 cores. The five ramps took 125 of them (1372 to 1584 s each), the
+metastability bench 11.5 at its two corners, and everything else about 80:
+the offset, delay, skew and gm benches, the unit's configuration, the gm
+faults, the layout and the Tcl tests. These were not timed one by one in that
+run. Timed alone, the skew bench took about 3 CPU-minutes a corner and the
+unit's configuration 4.3. The aim is 190 CPU-minutes, which this misses (see
+`signoff/pending`). The previous landed CI took 346. With four pieces a ramp
+the same run took 232, because about 20 ngspice runs then shared the 8 cores.
 
 ## Building and running
 
