@@ -2,7 +2,8 @@ remtap comparator delay at 2 mV overdrive on every tap
 .include cells/remtap_comparator.spice
 
 * KLU is used because at ss_cold the run with the default sparse solver had
-* taken 12 CPU-minutes when it was stopped, against 7.6 for the whole run with KLU.
+* taken 12 CPU-minutes when it was stopped, while with KLU whole runs took
+* 7.6 CPU-minutes a corner on average over ss_cold, ss_hot and ff_cold.
 .option klu
 
 .param stepping=0
