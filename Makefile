@@ -11,14 +11,18 @@ EXTRACTED := build/extracted/merged/remtap_preamp.spice build/extracted/merged/r
 CONFIG := signoff/remtap.toml
 UNIT_CONFIG := signoff/remtap_comparator.toml
 PICTURES := doc/pictures/remtap_preamp.png doc/pictures/remtap_latch.png
+MODEL_SOURCES := model/remtap_model.sv model/remtap_model_tb.sv
+MODEL := build/model/remtap_model_tb.vvp build/model/verilator/remtap_model_tb
 
-.PHONY: all netlists cosim layout layout-rules converter pictures crossings clocked-skew test tcltest signoff pending clean
+.PHONY: all netlists cosim model layout layout-rules converter pictures curves crossings clocked-skew datasheet-runs test tcltest signoff pending clean
 
-all: netlists cosim layout
+all: netlists cosim model layout
 
 netlists: $(SCHEMATICS) $(UNIT)
 
 cosim: $(COSIM)
+
+model: $(MODEL)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 build/schematic/%.spice: cells/%.sch
@@ -70,6 +74,15 @@ $(COSIM): rtl/remtap_encoder.sv sim/remtap_encoder_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s remtap_encoder_cosim -o $@ $^
 
+build/model/remtap_model_tb.vvp: $(MODEL_SOURCES) rtl/remtap_encoder.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -I rtl -o $@ $(MODEL_SOURCES)
+
+# Every delay in the driver is positive, which --no-sched-zero-delay tells Verilator.
+build/model/verilator/remtap_model_tb: $(MODEL_SOURCES) rtl/remtap_encoder.sv
+	verilator --binary --quiet -j 2 --no-sched-zero-delay -Irtl --top-module remtap_model_tb \
+	  -Mdir $(@D) -o $(@F) $(MODEL_SOURCES)
+
 # datasheet pictures of the schematics, committed with this rule
 pictures: $(PICTURES) doc/pictures/remtap_comparator_layout.png
 
@@ -92,6 +105,27 @@ crossings: all
 clocked-skew: all
 	signoff sim offline/remtap_offline.toml clocked --corner tt,ss_cold,ss_hot,ff_cold \
 	  --out build/clocked | tee build/clocked.log
+
+# datasheet runs outside CI: input-referred noise, ladder mismatch, power by
+# block, wake-up from the bias current, and 64 samples of the full-scale sine
+# on the transistors compared code by code with the model
+datasheet-runs: all
+	@mkdir -p build/datasheet
+	signoff sim offline/remtap_offline.toml noise --corner tt,ss_cold,ss_hot,ff_cold \
+	  --out build/datasheet/noise | tee build/datasheet/noise.log
+	signoff sim offline/remtap_offline.toml ladder --corner tt --samples 30 \
+	  --out build/datasheet/ladder | tee build/datasheet/ladder.log
+	signoff sim offline/remtap_offline.toml power --corner tt \
+	  --out build/datasheet/power | tee build/datasheet/power.log
+	signoff sim offline/remtap_offline.toml wakeup --corner tt,ss_cold \
+	  --out build/datasheet/wakeup | tee build/datasheet/wakeup.log
+	signoff sim offline/remtap_offline.toml sine --corner tt,ss_hot --samples 0 \
+	  --out build/datasheet/sine | tee build/datasheet/sine.log
+
+# the datasheet's curves from the run folders of a whole signoff run
+RUN ?= build/signoff/remtap
+curves:
+	tclsh scripts/plot_curves.tcl $(RUN) doc/pictures
 
 # whole converter at the typical corner
 converter: all

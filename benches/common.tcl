@@ -1,5 +1,6 @@
 namespace eval bench {
     namespace export environment child_cpu_seconds read_file write_file simulate figure read_codes code_at
+    namespace export parameter_deck write_parameters run_model
 }
 
 proc bench::environment {name {default ""}} {
@@ -114,4 +115,46 @@ proc bench::code_at {record when} {
         set found $row
     }
     return $found
+}
+
+# The model's parameters come from the sampling-skew deck itself, run at the
+# bench's own corner and sample on the whole flash: each unit's static level
+# from the DC sweep and its rising and falling delays from the sine.
+proc bench::parameter_deck {root header netlist} {
+    set lines [split [read_file [file join $root benches skew.sp]] \n]
+    set body [join [lrange $lines 1 end] \n]
+    set body [string map [list ".include cells/" ".include $root/cells/"] $body]
+    return "[lindex $lines 0]\n.include $header\n.include $netlist\n$body"
+}
+
+# parameter file of the model, one line a unit: level in V, delays in ns
+proc bench::write_parameters {log path} {
+    set lines [list "# unit level_v rising_delay_ns falling_delay_ns"]
+    for {set unit 1} {$unit <= 15} {incr unit} {
+        set pattern "(?m)^tap$unit level_mv = (\\S+) rise_ps = (\\S+) fall_ps = (\\S+)"
+        if {![regexp $pattern $log -> level rising falling]} {
+            error "ngspice printed no level and delays for unit $unit"
+        }
+        foreach value [list $level $rising $falling] {
+            if {![string is double -strict $value]} {
+                error "unit $unit: '$value' is not a number"
+            }
+        }
+        lappend lines [format "%d %.6f %.4f %.4f" $unit [expr {$level / 1000.0}] \
+            [expr {$rising / 1000.0}] [expr {$falling / 1000.0}]]
+    }
+    write_file $path [join $lines \n]
+}
+
+# Runs the model's Verilator build with the given plusargs. It decides
+# sample n at rising edge n + 3, after its warm-up.
+proc bench::run_model {root arguments} {
+    set model [file join $root build model verilator remtap_model_tb]
+    if {![file executable $model]} {
+        error "$model is not built"
+    }
+    if {[catch {exec $model {*}$arguments > model.log 2>@ stderr} message]} {
+        puts stderr [read_file model.log]
+        error "the model failed: $message"
+    }
 }

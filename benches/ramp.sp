@@ -13,13 +13,20 @@ remtap whole converter ramp
 * ss_hot piece matched those at 1e-4 sample for sample, for half the CPU time.
 .option reltol=1e-3
 
+* The charge tolerance is raised tenfold, which loosens the step control only
+* on the smallest wiring nodes. The code records of the ramps at tt, ss_cold,
+* ss_hot, ff_cold and 80 MS/s were equal to those at the default, for a
+* quarter less CPU time. At 1e-12 both ss ramps stopped with a time step too
+* small.
+.option chgtol=1e-13
+
 * supplies, references and reference current
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vcore}
 vrefp vrefp 0 2.8
 vrefn vrefn 0 0.2
 vbias bias_supply 0 {vdd}
-iref bias_supply ibias 10u
+iref bias_supply ibias @BIAS@
 
 * clock at avdd level through 50 ohm with 100 ps edges
 vclk clksource 0 pulse(0 {vdd} @CLOCK_DELAY@ 0.1n 0.1n @CLOCK_HIGH@ @PERIOD@)

@@ -1,5 +1,6 @@
 set root [pwd]
 source [file join $root measure dnl.tcl]
+source [file join $root measure spectrum.tcl]
 source [file join $root benches common.tcl]
 namespace import bench::*
 
@@ -66,18 +67,21 @@ for {set piece 0} {$piece < $pieces} {incr piece} {
         @STOP@ [format %.6e $stop] \
         @POWER_FROM@ [format %.6e [edge $warmup]] \
         @POWER_TO@ [format %.6e [edge [expr {$warmup + $count}]]] \
-        @CODES@ codes$piece.txt \
+        @CODES@ codes$piece.txt @BIAS@ 10u \
         ] $template]
     write_file ramp$piece.sp $deck
     lappend runs [dict create piece $piece low $low high $high begin $begin]
 }
+
+# model parameters beside the pieces
+write_file parameters.sp [parameter_deck $root $header $netlist]
 
 # simulate
 set names {}
 foreach run $runs {
     lappend names ramp[dict get $run piece]
 }
-set cpu [simulate $names]
+set cpu [simulate [linsert $names end parameters]]
 
 set levels {}
 set codes {}
@@ -121,10 +125,37 @@ foreach run $runs {
 close $record
 
 set result [dnl::analyse $levels $codes 4]
+
+# the model on the same staircase, each level a quarter period before its edge
+write_parameters [read_file parameters.log] parameters.txt
+set points [list "0 [level 0]"]
+for {set j 1} {$j <= $steps} {incr j} {
+    set change [expr {1e9 * ([edge [expr {$j + 3}]] - $period / 4.0)}]
+    lappend points [format "%.4f %.6f" $change [level [expr {$j - 1}]]]
+    lappend points [format "%.4f %.6f" [expr {$change + 0.1}] [level $j]]
+}
+write_file staircase.txt [join $points \n]
+run_model $root [list +parameters=parameters.txt +codes=model_codes.txt \
+    +period_ns=[expr {1e9 * $period}] +pwl=staircase.txt +samples=[expr {$steps + 1}]]
+set model_codes [spectrum::read_record model_codes.txt [expr {$steps + 1}]]
+set model [dnl::analyse $levels $model_codes 4]
+
+# A transition that one record has and the other lacks counts as a whole LSB.
+set model_error 0.0
+foreach mine [dict get $model transitions] theirs [dict get $result transitions] {
+    if {$mine eq "" && $theirs eq ""} {
+        continue
+    }
+    set gap [expr {$mine eq "" || $theirs eq "" ? 1.0 : abs($mine - $theirs) / 0.1625}]
+    if {$gap > $model_error} {
+        set model_error $gap
+    }
+}
 puts "missing_codes = [dict get $result missing_codes]"
 puts "dnl_max_lsb = [format %.4f [dict get $result dnl_max]]"
 puts "power_mw = [format %.4f [expr {$energy / $periods}]]"
 puts "vgs_max_v = $vgs_max_v"
+puts "model_error_lsb = [format %.4f $model_error]"
 puts "unknown_samples = $unknown_samples"
 puts "cpu_seconds = [format %.1f $cpu]"
 puts "time_points = $time_points"

@@ -44,7 +44,7 @@ save v(vinsource)
 + v(xflash.tap1) v(xflash.tap2) v(xflash.tap3) v(xflash.tap4) v(xflash.tap5) v(xflash.tap6)
 + v(xflash.tap7) v(xflash.tap8) v(xflash.tap9) v(xflash.tap10) v(xflash.tap11) v(xflash.tap12)
 + v(xflash.tap13) v(xflash.tap14) v(xflash.tap15)
-dc vin 0.2 2.8 2m
+dc vin 0.2 2.8 5m
 let static = vector(15)
 let rest = vector(15)
 let k = 0
@@ -60,7 +60,7 @@ end
 
 * one transient, crossings taken in the second period
 let stop = 1.75 * period + 3e-9
-tran 10p $&stop 0 20p
+tran 10p $&stop 0 50p
 let rising = vector(15)
 let falling = vector(15)
 let motion = vector(15)

@@ -318,3 +318,73 @@ pieces, so about 20 runs shared the 8 cores, and the contention made every
 process slower. With two pieces a ramp the next clean run took 216
 CPU-minutes (ramps 125) with the same code records, which is still over the
 aim of 190.
+
+Ramp step control with the drawn unit
+-------------------------------------
+
+A ramp piece of 24 steps at tt was measured alone before anything was
+changed. About 60 of its 183 accepted time points a clock period fall in the
+nanosecond after the rising edge and 56 after the falling edge, 9 around each
+input step, and the rest are set by the largest step of 1/50 period. Each
+trial below changed one thing on that piece and compared its code record
+sample for sample with the first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - CPU
+     - time points
+     - code record
+   * - as landed
+     - 229 s
+     - 6669
+     - reference
+   * - dummies with all four terminals on one net left out of the netlist
+     - 215 s
+     - 6669
+     - equal
+   * - trtol 14 in place of 7
+     - 249 s
+     - 6669
+     - equal
+   * - trapezoidal integration
+     - 197 s
+     - 5175
+     - equal
+   * - chgtol 1e-13 in place of 1e-14
+     - 159 s
+     - 3965
+     - equal
+   * - chgtol 1e-13, trapezoidal
+     - 126 s
+     - 3391
+     - equal
+   * - chgtol 1e-12, dummies left out
+     - 108 s
+     - 2637
+     - equal
+   * - chgtol 1e-12, trapezoidal
+     - stopped
+     -
+     - time step too small
+   * - chgtol 1e-11
+     - stopped
+     -
+     - time step too small
+
+The whole ramps with chgtol 1e-12 and the dummies left out matched the last
+clean run's record at tt in 694 s against 1528 s, but both ss ramps stopped
+with a time step too small at 1.51 us. With chgtol 1e-13 and the dummies left
+out all five ramps ran, and their records were equal to those of the last
+clean run at every corner and at 80 MS/s, in 1040 to 1245 s each against 1372
+to 1584 s. That setting is kept, with gear integration, since the
+trapezoidal trials sit next to a setting that failed. The finger merge now
+leaves out the shorted dummies (ten in the unit, six in the preamp).
+
+The sampling-skew deck, which the model bench and the ramp also run, was
+measured on one tt mismatch sample. Its DC sweep alone took 56 s in steps of
+2 mV and 37 s in steps of 5 mV, and no level moved by more than 2 uV. With the
+5 mV sweep, a largest transient step of 50 ps in place of 20 ps took the
+whole deck from 158 s to 95 s and moved no delay by more than 0.5 ps. A step
+of 100 ps gave no further gain.

@@ -68,14 +68,16 @@ for none, and the test or run that covers it.
      - serious
      - The lowest comparator's reference is labelled tap2, and a via is
        dropped from the latch's clock input.
-     - Not built yet, listed as open.
+     - The tap2 fault fails the model's missing codes at tt (row 20), and the
+       via fault fails LVS of the unit.
    * - 8
      - Rows held on the extracted layout would pass on the schematic if a
        drawn cell lacked its layout key.
      - serious
      - Drawn cells get their layout keys, and an analog configuration judges
        DRC, LVS and extraction.
-     - Not built yet (no layout), listed as open.
+     - ``signoff/remtap_comparator.toml``, and the layout keys of the
+       preamp and the unit in ``signoff/remtap.toml``.
    * - 9
      - The hv gate rating of 3.3 V at 27 C is exceeded at avdd of 3.6 V.
      - moderate
@@ -125,7 +127,8 @@ for none, and the test or run that covers it.
      - Extract remtap_comparator as a whole and use that netlist in the
        delay, ramp and model runs; keep the preamp's own extraction for the
        gm bench.
-     - Not built yet (no layout), listed as open.
+     - The unit is extracted whole and simulated in the offset, delay,
+       skew, metastability, ramp and model benches.
 
 A review of the landed converter and a simulation of the ladder's kick added
 the cases below.
@@ -171,7 +174,8 @@ the cases below.
      - The skew bench takes them from one transient of the real sine on the
        whole converter. The model's delays are to come from the same kind of
        run.
-     - skew bench. The model is not built yet.
+     - skew bench. The model bench and the ramp take the model's delays and
+       levels from the skew bench's own deck.
    * - 19
      - The half-finger steering fault moved gm by about 17 percent, inside
        the limit, and a constant folding imbalance cancels in the difference
@@ -185,14 +189,15 @@ the cases below.
      - One missing bottom code costs only 2.3 dB of SNDR, above the row's
        23 dB, so the ladder-label fault could not fail the sndr row.
      - serious
-     - The fault is to be aimed at the model's missing codes at tt.
-     - Not built yet, with the model.
+     - The fault is aimed at the model's missing codes at tt, a row of the
+       project's own (model_missing_codes).
+     - model bench under the fault ladder_tap2.
    * - 21
      - With unknown inputs and clock, a reset of the output register alone
        leaves the capture register's unknown bits to reach the code.
      - serious
      - rst_n clears the capture register too.
-     - The reset test in Icarus is not built yet.
+     - logic bench, reset test in Icarus (row logic_reset).
    * - 22
      - A skew bench that drove every tap at 0.18 V/ns overstated the delay
        at taps 1 and 15, where the sine's slope is 0.068 V/ns.
@@ -211,4 +216,14 @@ the cases below.
        (Design failures, The ladder's kick).
      - skew bench at every corner (row sampling_skew), met at tt and
        ff_cold on the extracted unit and open at ss_cold and ss_hot.
-
+   * - 24
+     - A model whose static levels come from comparator units simulated on
+       their own sources cannot see a wiring slip in the flash level, such
+       as a unit wired to the wrong tap, nor the ladder's kick.
+     - serious
+     - The model's levels and delays come from one DC sweep and one
+       transient of the whole remtap_flash with one input and the real
+       ladder, run by the model bench and the ramp at their own corner and
+       mismatch sample.
+     - model bench (rows sndr and model_missing_codes, fault ladder_tap2)
+       and ramp (row model_agreement).

@@ -2,8 +2,10 @@
 # device with ng fingers, so that a drawn unit simulates about as fast as its
 # schematic. Fingers merge where model, width, length, gate and bulk agree and
 # drain and source are the same two nets in either order; a finger seen the
-# other way round brings its source junction to the drain and back. Every
-# other line, the wiring capacitors among them, is kept as it is.
+# other way round brings its source junction to the drain and back. A dummy
+# whose four terminals are one net carries no current and is left out, since
+# each MOS evaluation costs as much as a working device. Every other line, the
+# wiring capacitors among them, is kept as it is.
 
 namespace eval fingers {
     namespace export merge
@@ -47,6 +49,9 @@ proc fingers::merge {text} {
         }
         incr devices
         lassign $words name drain gate source bulk
+        if {$drain eq $gate && $gate eq $source && $source eq $bulk} {
+            continue
+        }
         set values [parameters [lrange $words 6 end]]
         foreach key {w l ad as pd ps} {
             if {![dict exists $values $key]} {

@@ -19,6 +19,17 @@ test merge-swapped-fingers {fingers with drain and source swapped merge, junctio
     device_lines [fingers::merge $text]
 } -result {{X0 d g s b sg13_hv_nmos w=6u l=0.5u ng=2 ad=8p as=7p pd=14u ps=14u pre_layout=0}}
 
+test merge-drops-shorted-dummies {a device with all four terminals on one net is left out, one with three is kept} -body {
+    set text [join {
+        ".subckt cell a b c"
+        "X0 avss avss avss avss sg13_hv_nmos ad=1p pd=4u as=9p ps=60u w=2u l=0.5u"
+        "X1 avss avss avss b sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u"
+        "X2 d g s avss sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u"
+        ".ends cell"
+    } \n]
+    device_lines [fingers::merge $text]
+} -result {{X1 avss avss avss b sg13_hv_nmos w=2u l=0.5u ng=1 ad=1p as=1p pd=4u ps=4u} {X2 d g s avss sg13_hv_nmos w=2u l=0.5u ng=1 ad=1p as=1p pd=4u ps=4u}}
+
 test merge-keeps-other-lines {capacitors, resistors and the subcircuit lines stay as they are} -body {
     set text [join {
         ".subckt cell a b c"

@@ -1,0 +1,60 @@
+set root [pwd]
+source [file join $root benches common.tcl]
+namespace import bench::*
+
+set header [environment SIGNOFF_HEADER]
+set netlist [environment SIGNOFF_NETLIST]
+set folder [environment SIGNOFF_DIR]
+set rate [environment SIGNOFF_FS_MHZ 50]
+
+# input held at the middle of code 8, bias current arriving at time 0
+set level 1.58125
+set expected 8
+set cycles 100
+set period [expr {1e-6 / $rate}]
+
+proc edge {n} {
+    return [expr {$::period / 2.0 + $n * $::period}]
+}
+
+set template [read_file [file join $root benches ramp.sp]]
+file copy -force [file join $root build cosim remtap_encoder] [file join $folder remtap_encoder]
+cd $folder
+
+set stop [expr {[edge $cycles] + 2.0 * $period}]
+write_file wakeup.sp [string map [list \
+    @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
+    @PERIOD@ [format %.6e $period] \
+    @CLOCK_DELAY@ [format %.6e [expr {$period / 2.0}]] \
+    @CLOCK_HIGH@ [format %.6e [expr {$period / 2.0 - 1e-10}]] \
+    @STAIRCASE@ "0 $level" \
+    @BIAS@ "pwl(0 0 1n 10u)" \
+    @RELEASE@ [format %.6e [expr {1.25 * $period}]] \
+    @RELEASE_END@ [format %.6e [expr {1.25 * $period + 1e-10}]] \
+    @STEP@ [format %.6e [expr {$period / 40.0}]] \
+    @MAXSTEP@ [format %.6e [expr {$period / 50.0}]] \
+    @STOP@ [format %.6e $stop] \
+    @POWER_FROM@ [format %.6e [edge [expr {$cycles - 10}]]] \
+    @POWER_TO@ [format %.6e [edge $cycles]] \
+    @CODES@ codes.txt \
+    ] $template]
+set cpu [simulate wakeup]
+
+# The code of decision n is registered on the falling edge 1.5 periods later
+# and read a quarter period after that.
+set record [read_codes codes.txt $env(SIGNOFF_VCORE)]
+set settled ""
+for {set n [expr {$cycles - 1}]} {$n >= 0} {incr n -1} {
+    lassign [code_at $record [expr {[edge $n] + 1.75 * $period}]] time code unknown
+    if {$unknown || $code != $expected} {
+        break
+    }
+    set settled $n
+}
+if {$settled eq "" || $settled > $cycles - 10} {
+    puts stderr "the code did not settle at $expected for the last 10 of $cycles decisions"
+    exit 1
+}
+puts "wakeup_decision = $settled"
+puts "wakeup_ns = [format %.1f [expr {1e9 * ([edge $settled] + 1.5 * $period)}]]"
+puts "cpu_seconds = [format %.1f $cpu]"
