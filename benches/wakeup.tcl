@@ -8,6 +8,8 @@ set folder [environment SIGNOFF_DIR]
 set rate [environment SIGNOFF_FS_MHZ 50]
 
 # input held at the middle of code 8, bias current arriving at time 0
+# The pin starts at 1 nA in place of nothing, because the bias mirrors have no
+# operating point without current.
 set level 1.58125
 set expected 8
 set cycles 100
@@ -28,7 +30,7 @@ write_file wakeup.sp [string map [list \
     @CLOCK_DELAY@ [format %.6e [expr {$period / 2.0}]] \
     @CLOCK_HIGH@ [format %.6e [expr {$period / 2.0 - 1e-10}]] \
     @STAIRCASE@ "0 $level" \
-    @BIAS@ "pwl(0 0 1n 10u)" \
+    @BIAS@ "pwl(0 1n 1n 10u)" \
     @RELEASE@ [format %.6e [expr {1.25 * $period}]] \
     @RELEASE_END@ [format %.6e [expr {1.25 * $period + 1e-10}]] \
     @STEP@ [format %.6e [expr {$period / 40.0}]] \

@@ -127,11 +127,13 @@ is `SIGNOFF PASS` is signed off. Open items are listed in `signoff/pending`, and
 while any remains the run ends `SIGNOFF OPEN`.
 
 The project also needs ngspice 45 with the kit's OSDI models, xschem, Magic,
-netgen, KLayout with its Python module, Icarus Verilog 13, Tcl 8.6 with tcltest
-and tcllib, and the IHP SG13G2 kit under `$PDK_ROOT`.
+netgen, KLayout with its Python module, Icarus Verilog 13, Verilator 5,
+OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME` (with
+OpenROAD and Yosys), Tcl 8.6 with tcltest and tcllib, and the IHP SG13G2 kit
+under `$PDK_ROOT`.
 
-Build every netlist, the layout and the encoder's co-simulation, then run the
-whole converter's ramp at the typical corner:
+Build every netlist, the layout, the encoder's co-simulation and the model,
+then run the whole converter's ramp at the typical corner:
 
     make converter
 
@@ -147,7 +149,11 @@ Run the tests, which is what `.ci/run` calls:
 Longer runs are make targets outside CI, with their results recorded here or
 in `doc/`: `make crossings` (the shortest bench of each block at the crossings
 of the specification's ranges, written to `doc/crossings.rst`), `make
-clocked-skew` (the clocked check of the sampling delays) and `make pictures`.
+clocked-skew` (the clocked check of the sampling delays), `make
+datasheet-runs` (noise, ladder mismatch, power by block, wake-up, and the
+transistor sine against the model, recorded in `doc/datasheet.rst`), `make
+pictures` and `make curves` (the datasheet's curves from a signoff run's
+folders).
 
 ## Layout of the repository
 
@@ -156,11 +162,13 @@ clocked-skew` (the clocked check of the sampling delays) and `make pictures`.
 | cells | xschem leaf cells and the SPICE levels above them |
 | layout | the Magic script that draws the comparator unit |
 | rtl | the encoder in SystemVerilog |
-| sim | the co-simulation wrapper of the encoder |
-| benches | ngspice decks and the Tcl commands of the ramp, metastability and clocked benches |
-| measure | measurement scripts (DNL, gm flatness, layout rules) |
+| model | the real-number model of the converter and its driver |
+| sim | the encoder's co-simulation wrapper, self-checking bench and reset test |
+| flow | the encoder's settings for the stock OpenROAD flow |
+| benches | ngspice decks and the Tcl commands of the ramp, model, logic, flow and other benches |
+| measure | measurement scripts (DNL, gm flatness, spectrum, layout rules) |
 | tests | tcltest cases, their inputs and the planted faults |
 | signoff | the two sign-off configurations, the locked limits and the open items |
 | offline | the configuration of the runs outside CI |
 | scripts | picture and table generators |
-| doc | design review, design failures, crossings and pictures |
+| doc | datasheet, design review, design failures, crossings and pictures |
