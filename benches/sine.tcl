@@ -22,14 +22,14 @@ proc edge {n} {
 # The transistors and the model get the same piecewise-linear sine, in steps
 # of 0.25 ns, whose chords lie within 0.2 mV of the sine.
 set stop [expr {[edge [expr {$warmup + $samples}]] + 2.0 * $period}]
-set spice_points {}
-set model_points {}
 set pi [expr {acos(-1.0)}]
+proc sine_at {time} {
+    return [expr {1.5 + $::amplitude * sin(2.0 * $::pi * $::frequency * $time)}]
+}
+set spice_points {}
 for {set i 0} {$i * 0.25e-9 <= $stop} {incr i} {
     set time [expr {$i * 0.25e-9}]
-    set value [expr {1.5 + $amplitude * sin(2.0 * $pi * $frequency * $time)}]
-    lappend spice_points [format %.4e $time] [format %.6f $value]
-    lappend model_points [format "%.4f %.6f" [expr {1e9 * $time}] $value]
+    lappend spice_points [format %.4e $time] [format %.6f [sine_at $time]]
 }
 
 set template [read_file [file join $root benches ramp.sp]]
@@ -54,37 +54,69 @@ write_file sine.sp [string map [list \
 write_file parameters.sp [parameter_deck $root $header $netlist]
 set cpu [simulate {sine parameters}]
 
-# model on the same input
+# The model decides at the clock source's edge, while the latches decide a
+# clock buffer and a latch aperture later, a delay that every tap shares.
+# The model is therefore also run on the input advanced by a common delay,
+# from 0 to 1 ns, and the delay that leaves the fewest differing codes is
+# printed with its count.
 write_parameters [read_file parameters.log] parameters.txt
-write_file input.txt [join $model_points \n]
-set count [expr {$warmup + $samples - 3}]
-run_model $root [list +parameters=parameters.txt +codes=model_codes.txt \
-    +period_ns=[expr {1e9 * $period}] +pwl=input.txt +samples=$count]
-set model [spectrum::read_record model_codes.txt $count]
-
-# code by code after the warm-up
 set record [read_codes codes.txt $env(SIGNOFF_VCORE)]
-set differ 0
-set largest 0
+set transistor {}
 set unknown_samples 0
-set table [open comparison.txt w]
-puts $table "# sample input_v transistor_code model_code"
 for {set n $warmup} {$n < $warmup + $samples} {incr n} {
     lassign [code_at $record [expr {[edge $n] + 1.75 * $period}]] time code unknown
     incr unknown_samples $unknown
-    set other [lindex $model [expr {$n - 3}]]
-    set gap [expr {abs($code - $other)}]
-    if {$gap > 0} {
-        incr differ
+    lappend transistor $code
+}
+set count [expr {$warmup + $samples - 3}]
+
+proc compare {shift} {
+    set points {}
+    for {set i 0} {$i * 0.25e-9 <= $::stop} {incr i} {
+        set time [expr {$i * 0.25e-9}]
+        lappend points [format "%.4f %.6f" [expr {1e9 * $time}] [sine_at [expr {$time + $shift}]]]
     }
-    if {$gap > $largest} {
-        set largest $gap
+    write_file input.txt [join $points \n]
+    run_model $::root [list +parameters=parameters.txt +codes=model_codes.txt \
+        +period_ns=[expr {1e9 * $::period}] +pwl=input.txt +samples=$::count]
+    set model [lrange [spectrum::read_record model_codes.txt $::count] [expr {$::warmup - 3}] end]
+    set differ 0
+    set largest 0
+    foreach code $::transistor other $model {
+        set gap [expr {abs($code - $other)}]
+        if {$gap > 0} {
+            incr differ
+        }
+        if {$gap > $largest} {
+            set largest $gap
+        }
     }
-    set input [expr {1.5 + $amplitude * sin(2.0 * $pi * $frequency * [edge $n])}]
-    puts $table [format "%d %.4f %d %d" [expr {$n - $warmup}] $input $code $other]
+    return [list $differ $largest $model]
+}
+
+# code by code after the warm-up
+lassign [compare 0.0] differ largest model
+set table [open comparison.txt w]
+puts $table "# sample input_v transistor_code model_code"
+foreach code $transistor other $model n [lsearch -all [lrepeat $samples x] x] {
+    puts $table [format "%d %.4f %d %d" $n [sine_at [edge [expr {$n + $warmup}]]] $code $other]
 }
 close $table
+
+set best_shift 0
+lassign [list $differ $largest] best_differ best_largest
+for {set step 1} {$step <= 40} {incr step} {
+    set shift [expr {$step * 25e-12}]
+    lassign [compare $shift] shifted shifted_largest
+    if {$shifted < $best_differ} {
+        lassign [list $step $shifted $shifted_largest] best_shift best_differ best_largest
+    }
+}
+
 puts "differing_codes = $differ"
 puts "largest_difference_codes = $largest"
+puts "common_delay_ps = [expr {25 * $best_shift}]"
+puts "differing_codes_aligned = $best_differ"
+puts "largest_difference_aligned_codes = $best_largest"
 puts "unknown_samples = $unknown_samples"
 puts "cpu_seconds = [format %.1f $cpu]"

@@ -14,6 +14,8 @@ in the 1.2 V core domain. There is no trim.
 Every figure below names the run that made it and whether it comes from the
 model, the schematic or the extracted layout. "CI run" means the run of
 ``bash .ci/run`` on a clean clone that the README's results table records.
+Figures marked ``make datasheet-runs`` come from that target's ``signoff
+sim`` commands, run outside CI on the same circuits.
 The comparator unit (preamp and latch) is drawn in Magic, and every run
 simulates its extraction (capacitance only). The ladder, bias generator and
 clock buffer are schematics with junction areas and estimated wire loads.
@@ -132,26 +134,27 @@ Timing
      - Figure
      - Run
    * - clock to latch output at 2 mV overdrive, worst tap and step
-     - @@DELAY@@
+     - 0.77 ns (ff_cold) to 1.49 ns (ss_hot)
      - delay bench, CI run, extracted unit
    * - spread of the sampling delays under the full-scale sine
-     - @@SKEW@@
+     - 189 ps (ff_cold) to 331 ps (ss_hot)
      - skew bench, CI run, extracted unit
    * - latency from the sampling edge to the registered code
      - 1.5 clock periods
      - by design, the ramp and the model read the code there
    * - wake-up from the arrival of ibias to the first right code
-     - @@WAKEUP@@
+     - 600 ns at tt, 500 ns at ss_cold
      - wake-up bench, ``make datasheet-runs``, extracted unit
    * - encoder setup and hold slack at the slow and fast corners, 20 ns
        clock, 5 % derate
-     - @@FLOW_SLACK@@
+     - 5.51 ns setup, 0.24 ns hold
      - flow bench, CI run, routed encoder
 
 The wake-up bench holds the input at the middle of code 8 with the supplies
-and clock running, steps ibias from 0 to 10 uA in 1 ns, and reads the time at
-which the registered code becomes 8 and stays there. Most of it is the bias
-lines' MIM decoupling charging from the reference current.
+and clock running, steps ibias from 1 nA to 10 uA in 1 ns, and reads the time
+at which the registered code becomes 8 and stays there. Each of the four bias
+lines carries about 1.9 pF of MIM decoupling, which the mirrors charge from
+the reference current.
 
 Electrical characteristics
 --------------------------
@@ -161,7 +164,168 @@ The corners are tt (3.3 V, 27 C, core 1.2 V), ss_cold (3.0 V, -40 C, core
 1.32 V), with slow passives at the ss corners and fast ones at ff_cold.
 Limits are the specification's unless a row says otherwise.
 
-@@CHARACTERISTICS@@
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Source
+   * - resolution
+     -
+     - 4 bits, 1 LSB = 162.5 mV
+     -
+     -
+     -
+     - design
+   * - input range
+     -
+     - 0.2 V to 2.8 V
+     -
+     -
+     -
+     - design
+   * - preamp gm at avdd/2
+     -
+     - 55.0 uS
+     - 57.2 uS
+     - 44.5 uS
+     - 66.4 uS
+     - gm bench, extracted preamp
+   * - gm deviation, common mode 0.2 V to 2.8 V
+     - at most 20 %
+     - 10.3 %
+     - 13.1 %
+     - 8.9 %
+     - 8.1 %
+     - gm bench, extracted preamp
+   * - preamp output common-mode spread
+     - at most 100 mV (design target)
+     - 82 mV
+     - 97 mV
+     - 108 mV
+     - 31 mV
+     - gm bench, extracted preamp
+   * - overlap of the NMOS and PMOS input windows
+     - at least 0.15 V (design target)
+     - 0.72 V
+     - 0.36 V
+     - 0.22 V
+     - 1.20 V
+     - gm bench, extracted preamp
+   * - offset sigma at taps 1, 8 and 15, 30 samples
+     - at most 15 mV
+     - 9.9, 10.2, 9.1 mV
+     -
+     -
+     -
+     - offset bench, extracted unit
+   * - clock to latch output at 2 mV overdrive, worst tap
+     - at most 4 ns
+     - 1.03 ns
+     - 1.14 ns
+     - 1.49 ns
+     - 0.77 ns
+     - delay bench, extracted unit
+   * - spread of the latch delays over the taps
+     -
+     - 14 ps
+     - 17 ps
+     - 51 ps
+     - 11 ps
+     - delay bench, extracted unit
+   * - spread of the sampling delays under the full-scale sine
+     - at most 225 ps (design target)
+     - 199 ps
+     - 238 ps
+     - 331 ps
+     - 189 ps
+     - skew bench, extracted unit
+   * - largest sampling delay
+     -
+     - 1.34 ns
+     - 1.38 ns
+     - 1.53 ns
+     - 1.24 ns
+     - skew bench, extracted unit
+   * - largest tap motion under that sine
+     -
+     - 13.8 mV
+     - 13.1 mV
+     - 14.1 mV
+     - 13.0 mV
+     - skew bench, extracted unit
+   * - missing codes on the ramp at 50 MS/s
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - ramp, extracted unit
+   * - largest DNL on the ramp
+     - at most 0.5 LSB
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - ramp, extracted unit
+   * - missing codes on the ramp at 80 MS/s
+     - 0 (stretch)
+     - 0
+     -
+     -
+     -
+     - ramp, extracted unit
+   * - codes other than 7 or 8 with the input within 1.2 uV of tap 8's trip
+     - 0 (design target)
+     - 0
+     -
+     - 0
+     -
+     - metastability bench, extracted unit
+   * - power at 50 MS/s, ladder and reference current included
+     - at most 12 mW at tt
+     - 10.46 mW
+     - 9.32 mW
+     - 9.35 mW
+     - 11.66 mW
+     - ramp, extracted unit
+   * - input-referred noise, tap 8 (estimate)
+     -
+     - 788 uV
+     - 635 uV
+     - 944 uV
+     - 662 uV
+     - noise bench, extracted preamp
+   * - wake-up from the bias current to the first right code
+     -
+     - 600 ns
+     - 500 ns
+     -
+     -
+     - wake-up bench, extracted unit
+   * - model against the transistors' transition levels
+     - at most 0.15 LSB
+     - 0.063 LSB
+     - 0.063 LSB
+     - 0.063 LSB
+     - 0.063 LSB
+     - ramp and model
+   * - SNDR on the model, least of 4 mismatch samples
+     - at least 23 dB (24.5 dB stretch)
+     -
+     - 25.35 dB
+     - 25.28 dB
+     -
+     - model bench
+
+The ramp steps the input by 1/16 LSB, so a DNL of 0 LSB means that every
+code is exactly 16 steps wide, and a model error of 0.063 LSB is one step at
+one transition. The spread of the sampling delays misses its target at the
+two slow corners (see Not signed off).
 
 Error budget
 ------------
@@ -169,17 +333,109 @@ Error budget
 Half an LSB (81 mV) of DNL at three sigma is split by root sum of squares
 among comparator offset, ladder mismatch and tap-to-tap delay skew.
 
-@@BUDGET@@
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Allowance at three sigma
+     - Measured
+     - Run
+   * - comparator offset, two comparators a code width
+     - 0.39 LSB
+     - 0.27 LSB (sigma 10.2 mV, the worst tap)
+     - offset bench, CI run, extracted unit
+   * - ladder mismatch
+     - 0.05 LSB
+     - 0.004 LSB (sigma 0.22 mV of the largest width error)
+     - ladder bench, 30 samples, ``make datasheet-runs``, schematic
+   * - tap-to-tap sampling skew at 0.18 V/ns
+     - 0.25 LSB (225 ps)
+     - 0.22 LSB at tt (199 ps), 0.37 LSB at ss_hot (331 ps)
+     - skew bench, CI run, extracted unit
+   * - root sum of squares
+     - 0.5 LSB
+     - 0.35 LSB at tt, 0.46 LSB at ss_hot
+     -
+
+The skew is taken at the sine's steepest slope, at tap 8, although the
+taps with the largest delays are the outer ones, where the slope is 0.068
+V/ns. The share is therefore an upper bound. At ss_hot the skew takes more
+than its allowance, and the offset's margin keeps the sum within half an LSB.
 
 Power by block
 --------------
 
-@@POWER@@
+Power was measured by the power bench (``make datasheet-runs``, extracted
+unit) at tt and 50 MS/s with the input held at the middle of code 8. The
+bench wires the flash's blocks at the top level so that each has supplies of
+its own, and runs four clock periods with the clock running and four with it
+held low. The latches' share is the difference between the two. The encoder
+is not a transistor circuit in any bench, so its figure is OpenSTA's estimate
+in the flow bench's final report, at the default switching activity.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power at tt
+   * - ladder (2.6 V across 2 kohm)
+     - 3.27 mW
+   * - 15 preamps
+     - 6.14 mW
+   * - 15 latches, SR latches and down-shift inverters
+     - 0.52 mW
+   * - bias generator, reference current included
+     - 0.17 mW
+   * - clock buffer
+     - 0.39 mW
+   * - analog total
+     - 10.49 mW
+   * - encoder (OpenSTA estimate, slow and fast Liberty)
+     - 57 uW, 86 uW
+
+The ramp's figure at tt (10.46 mW) includes every supply, both
+references and the reference current over whole clock periods of the ramp.
+The ladder takes a third of the power because its resistance was cut to a
+quarter of the plan's to hold down the ladder's kick (Design failures, The
+ladder's kick).
 
 Noise
 -----
 
-@@NOISE@@
+The comparator's input-referred noise is an estimate. ngspice has no
+periodic noise analysis and its devices are silent in a transient, so the
+noise bench (``make datasheet-runs``, extracted preamp, schematic latch in
+precharge) integrates the preamp's differential output noise from 1 kHz to
+100 GHz in ``.noise`` and divides it by the preamp's gain at 1 kHz. The input
+comes through 200 ohm and the tap through the ladder's resistance at that
+tap. The latch's own noise during regeneration is not in the figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tap
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - 1 (0.3625 V)
+     - 813 uV
+     - 684 uV
+     - 953 uV
+     - 694 uV
+   * - 8 (1.5 V)
+     - 788 uV
+     - 635 uV
+     - 944 uV
+     - 662 uV
+   * - 15 (2.6375 V)
+     - 712 uV
+     - 592 uV
+     - 905 uV
+     - 664 uV
+
+At under 1 mV rms the noise is a tenth of the offset sigma and under 0.6 % of
+an LSB.
 
 Model
 -----
@@ -199,19 +455,135 @@ remtap_flash with one input and the real ladder. Each unit's level is where
 its preamp output crosses zero in a DC sweep with the latches in precharge.
 Its delays are the times by which that crossing lags the input's crossing of
 the level, rising and falling, under the full-scale 23.39 MHz sine with the
-clock held low. The latch's own offset is not in the levels. @@LATCH_SHARE@@
+clock held low. The latch's own offset is not in the levels. Its share was
+estimated at tt. In a run of the model bench with four mismatch samples
+(``signoff sim`` outside CI, the circuits of the CI run), the levels of the
+60 units spread with a sigma of 8.1 mV about their nominal values, which is
+the share of the preamp and the ladder. The offset bench, which clocks the
+whole unit, gave a sigma of 10.2 mV at tap 8 in the CI run, so the latch adds
+about 6 mV rms in quadrature. Four samples give that figure only roughly.
 
-@@MODEL_RESULTS@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+     - Run
+   * - SNDR, four mismatch samples each
+     - at least 23 dB (24.5 dB stretch)
+     - 25.35 to 25.60 dB at ss_cold, 25.28 to 25.55 dB at ss_hot
+     - model bench, CI run
+   * - ENOB
+     -
+     - 3.91 to 3.96 bits
+     - model bench, CI run
+   * - SFDR
+     -
+     - 33.5 to 36.9 dB
+     - model bench, CI run
+   * - SNDR, nominal tt
+     -
+     - 25.78 dB
+     - model bench, CI run
+   * - codes missing from the sine record at tt
+     - 0 (design target)
+     - 0
+     - model bench, CI run
+   * - largest gap to the transistor ramp's transition levels
+     - at most 0.15 LSB
+     - 0.063 LSB at every corner
+     - ramp, CI run
+
+The model bench converts 1024 samples of a -0.5 dBFS sine at 479/1024 of
+50 MS/s (23.39 MHz) and takes SNDR, ENOB and SFDR from a rectangular-window
+FFT of the codes, with DC left out. An ideal 4-bit quantizer of the same
+record gives 25.9 dB. The textbook figure for 4 bits at -0.5 dBFS, 25.3 dB,
+assumes a uniform quantization error, which so few levels do not give. One missing bottom
+code costs about 2.3 dB (23.6 dB for an ideal quantizer), above the 23 dB
+row, so the fault that wires the lowest comparator to tap 2 is caught by the
+model's own missing codes at tt instead.
+
+The sine bench (``make datasheet-runs``, extracted unit) runs 64 samples of
+the same sine on the whole transistor converter at tt and at ss_hot, and the
+model on the same piecewise-linear input with parameters from the same
+corner's deck. The model decides at the clock
+source's edge, while each latch decides a clock buffer and a latch aperture
+later, a delay that every tap shares and that the skew bench leaves out
+because it holds the clock low. The bench therefore also runs the model on
+the input advanced by a common delay of 0 to 1 ns in steps of 25 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes that differ, no common delay
+     - Common delay with the fewest differing codes
+     - Codes that differ at that delay
+   * - tt
+     - 25 of 64, each by one code
+     - 450 ps
+     - 1 of 64, by one code
+   * - ss_hot
+     - 30 of 64, each by one code
+     - 625 ps
+     - 0 of 64
+
+So each tap's own delays in the model agree with the transistors once the
+common delay of the clock path is added. A common delay shifts the whole
+record in time and leaves SNDR as it is, so the model keeps its sampling
+instant at the clock edge.
 
 .. figure:: pictures/remtap_spectrum.png
    :width: 80%
 
-   @@SPECTRUM_CAPTION@@
+   Output spectrum of the model at ss_hot, first mismatch sample of the CI run, 1024 samples (25.39 dB SNDR).
 
 Logic
 -----
 
-@@LOGIC@@
+The encoder (``rtl/remtap_encoder.sv``) is synthesisable SystemVerilog. Its
+self-checking bench runs in Verilator and in Icarus Verilog. It sends the
+clean thermometer codes 0 to 15, every single bubble and every single sparkle
+that the vote must remove, the 14 cases of a zero just below the top one, and
+4000 random words from a fixed seed, and checks each registered code two
+falling edges later against a reference written in the bench. The reset test
+in Icarus holds rst_n low from time 0 with the clock and inputs unknown,
+starts them, releases reset and checks every output bit on eight cycles.
+
+The flow bench takes the encoder through the kit's stock OpenROAD flow on
+sg13g2_stdcell, synthesised by Yosys with its built-in read_slang, with a
+20 ns clock, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners and a 5 % derate. The decisions arrive at most 14.5 ns after the
+capture edge and hold 9 ns after it, from the clock buffer's and the latch's
+budgets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - encoder bench failures, Verilator and Icarus, 4214 checks each
+     - 0
+     - 0
+   * - output bits unknown after reset, Icarus
+     - 0
+     - 0
+   * - routing and antenna violations
+     - 0
+     - 0
+   * - worst setup slack, slow and fast corners
+     - at least 0 ns
+     - 5.51 ns
+   * - worst hold slack, slow and fast corners
+     - at least 0 ns
+     - 0.24 ns
+
+All five come from the CI run. The worst setup path starts at a thermometer
+input at the fast corner and is set by its 14.5 ns input budget. The worst
+hold check is the removal of rst_n at the fast corner. The routed encoder
+has 104 cells besides its fill cells, on a die of 9420 um2.
 
 Gate voltage at 3.6 V
 ---------------------
@@ -220,7 +592,7 @@ The hv devices are rated for 3.3 V between gate and source at 27 C. At avdd
 of 3.6 V, which the specification's supply range allows, the clock buffer,
 the StrongARM latches and their SR latches see the full supply between gate
 and source for half of every clock period. The ramp at ff_cold measured
-@@VGS@@. No margin on the rating is claimed, and a system that runs avdd
+3.63 V between gate and source, the clock swing at avdd. No margin on the rating is claimed, and a system that runs avdd
 above 3.3 V does so outside the kit's rating.
 
 Curves
@@ -229,14 +601,40 @@ Curves
 .. figure:: pictures/remtap_gm.png
    :width: 80%
 
-   @@GM_CAPTION@@
+   Preamp gm against input common mode at each corner, relative to its value at avdd/2 (gm bench, CI run, extracted preamp).
 
 .. figure:: pictures/remtap_dnl.png
    :width: 80%
 
-   @@DNL_CAPTION@@
+   DNL of the whole converter on the ramp at each corner (ramp, CI run, extracted unit). Every code is 16 ramp steps wide.
 
 Not signed off
 --------------
 
-@@OPEN@@
+The last CI run ended ``SIGNOFF OPEN``, because one row of the project's own
+is missed. The items below are what is not signed off, and
+``signoff/pending`` lists the open ones.
+
+* The spread of the sampling delays is 238 ps at ss_cold and 331 ps at
+  ss_hot against the 225 ps that the error budget gives the skew. Three
+  values of the NMOS path's delay resistor were tried on the extracted unit
+  (Design failures, Sampling skew on the extracted unit). What is left at the
+  slow corners is the longer delay of the drawn preamp, and a faster preamp
+  would have to mend it. The budget above still closes within half an LSB.
+* At three crossings of the specification's ranges (fast MOS with slow
+  passives, ss at -40 C with avdd at 3.6 V, and ss at 105 C with the core at
+  1.32 V) the spread reached 226 to 301 ps on the schematic, because the
+  delay resistor is a passive and the path that it balances runs through an
+  hv PMOS mirror (``doc/crossings.rst``).
+* The project's own measurement of the LU.b and wide-metal rules runs in
+  ``make test`` and not in ``signoff run``, which refuses a bench that reads
+  only the GDS.
+* The ladder, the bias generator and the clock buffer are not drawn. They
+  are simulated as schematics with junction areas and estimated wire loads.
+* The planted starved-fold fault undersizes both fold sinks, since the
+  layout draws them as mirror images, and not one branch alone.
+* The model's levels leave out the latch's own offset, whose share is
+  estimated above. The model decides at the clock source's edge, which the
+  sine bench shows the latches to follow by a delay common to every tap.
+* The input-referred noise is an estimate from ``.noise`` and leaves out the
+  latch's regeneration.

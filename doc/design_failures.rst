@@ -388,3 +388,34 @@ measured on one tt mismatch sample. Its DC sweep alone took 56 s in steps of
 5 mV sweep, a largest transient step of 50 ps in place of 20 ps took the
 whole deck from 158 s to 95 s and moved no delay by more than 0.5 ps. A step
 of 100 ps gave no further gain.
+
+Noise bench at ss_cold
+----------------------
+
+The first noise bench moved one preamp between taps 1, 8 and 15 with alter
+statements. At ss_cold the operating point of the second tap failed, and
+KLU, which mends such cases in the other benches, breaks ``.noise``. The
+bench now gives each tap a unit of its own in one circuit, so that every
+analysis starts from the same operating point, and the tt figures stayed
+within 3 uV of the first bench's.
+
+Wake-up bench without bias current
+----------------------------------
+
+The first wake-up bench started the reference current at zero. The bias
+mirrors then have no operating point, and the operating point failed at tt.
+The current now starts at 1 nA and steps to 10 uA within 1 ns.
+
+Transistor sine against the model
+---------------------------------
+
+The first comparison of 64 samples of the full-scale sine on the whole
+transistor converter with the model gave 25 of 64 codes differing at tt and
+30 at ss_hot, each by one code. The model decides at the clock source's edge,
+while each latch decides a clock buffer and a latch aperture later, a delay
+that every tap shares and that the skew bench, with the clock held low,
+leaves out. Run on the input advanced by a common delay, the model differed
+in 1 code at tt (450 ps) and in none at ss_hot (625 ps). A common delay only
+shifts the whole record in time and leaves SNDR as it is, so the model keeps
+its sampling instant at the clock edge, and the sine bench now prints both
+comparisons.
