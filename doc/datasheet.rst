@@ -162,7 +162,8 @@ Electrical characteristics
 The corners are tt (3.3 V, 27 C, core 1.2 V), ss_cold (3.0 V, -40 C, core
 1.08 V), ss_hot (3.0 V, 105 C, core 1.08 V) and ff_cold (3.6 V, -40 C, core
 1.32 V), with slow passives at the ss corners and fast ones at ff_cold.
-Limits are the specification's unless a row says otherwise.
+Limits are the specification's unless a row says otherwise. Every row comes
+from the CI run unless its source names ``make datasheet-runs``.
 
 .. list-table::
    :header-rows: 1
@@ -299,14 +300,14 @@ Limits are the specification's unless a row says otherwise.
      - 635 uV
      - 944 uV
      - 662 uV
-     - noise bench, extracted preamp
+     - noise bench, ``make datasheet-runs``, extracted preamp
    * - wake-up from the bias current to the first right code
      -
      - 600 ns
      - 500 ns
      -
      -
-     - wake-up bench, extracted unit
+     - wake-up bench, ``make datasheet-runs``, extracted unit
    * - model against the transistors' transition levels
      - at most 0.15 LSB
      - 0.063 LSB
@@ -393,11 +394,10 @@ in the flow bench's final report, at the default switching activity.
    * - encoder (OpenSTA estimate, slow and fast Liberty)
      - 57 uW, 86 uW
 
-The ramp's figure at tt (10.46 mW) includes every supply, both
-references and the reference current over whole clock periods of the ramp.
-The ladder takes a third of the power because its resistance was cut to a
-quarter of the plan's to hold down the ladder's kick (Design failures, The
-ladder's kick).
+The ramp's figure at tt (10.46 mW) includes every supply, both references and
+the reference current over whole clock periods of the ramp. The ladder takes a
+third of the power because its resistance was cut to a quarter of the plan's
+to hold down the ladder's kick (Design failures, The ladder's kick).
 
 Noise
 -----
@@ -495,23 +495,23 @@ about 6 mV rms in quadrature. Four samples give that figure only roughly.
      - 0.063 LSB at every corner
      - ramp, CI run
 
-The model bench converts 1024 samples of a -0.5 dBFS sine at 479/1024 of
-50 MS/s (23.39 MHz) and takes SNDR, ENOB and SFDR from a rectangular-window
-FFT of the codes, with DC left out. An ideal 4-bit quantizer of the same
-record gives 25.9 dB. The textbook figure for 4 bits at -0.5 dBFS, 25.3 dB,
-assumes a uniform quantization error, which so few levels do not give. One missing bottom
-code costs about 2.3 dB (23.6 dB for an ideal quantizer), above the 23 dB
-row, so the fault that wires the lowest comparator to tap 2 is caught by the
-model's own missing codes at tt instead.
+The model bench converts 1024 samples of a -0.5 dBFS sine at 479/1024 of 50
+MS/s (23.39 MHz) and takes SNDR, ENOB and SFDR from a rectangular-window FFT
+of the codes, with DC left out. An ideal 4-bit quantizer of the same record
+gives 25.9 dB. The textbook figure for 4 bits at -0.5 dBFS, 25.3 dB, assumes a
+uniform quantization error, which so few levels do not give. One missing
+bottom code costs about 2.3 dB (23.6 dB for an ideal quantizer), above the 23
+dB row, so the fault that wires the lowest comparator to tap 2 is caught by
+the model's own missing codes at tt instead.
 
 The sine bench (``make datasheet-runs``, extracted unit) runs 64 samples of
 the same sine on the whole transistor converter at tt and at ss_hot, and the
 model on the same piecewise-linear input with parameters from the same
-corner's deck. The model decides at the clock
-source's edge, while each latch decides a clock buffer and a latch aperture
-later, a delay that every tap shares and that the skew bench leaves out
-because it holds the clock low. The bench therefore also runs the model on
-the input advanced by a common delay of 0 to 1 ns in steps of 25 ps.
+corner's deck. The model decides at the clock source's edge, while each latch
+decides a clock buffer and a latch aperture later, a delay that every tap
+shares and that the skew bench leaves out because it holds the clock low. The
+bench therefore also runs the model on the input advanced by a common delay of
+0 to 1 ns in steps of 25 ps.
 
 .. list-table::
    :header-rows: 1
@@ -537,7 +537,8 @@ instant at the clock edge.
 .. figure:: pictures/remtap_spectrum.png
    :width: 80%
 
-   Output spectrum of the model at ss_hot, first mismatch sample of the CI run, 1024 samples (25.39 dB SNDR).
+   Output spectrum of the model at ss_hot, first mismatch sample of the CI
+   run, 1024 samples (25.39 dB SNDR).
 
 Logic
 -----
@@ -588,12 +589,13 @@ has 104 cells besides its fill cells, on a die of 9420 um2.
 Gate voltage at 3.6 V
 ---------------------
 
-The hv devices are rated for 3.3 V between gate and source at 27 C. At avdd
-of 3.6 V, which the specification's supply range allows, the clock buffer,
-the StrongARM latches and their SR latches see the full supply between gate
-and source for half of every clock period. The ramp at ff_cold measured
-3.63 V between gate and source, the clock swing at avdd. No margin on the rating is claimed, and a system that runs avdd
-above 3.3 V does so outside the kit's rating.
+The hv devices are rated for 3.3 V between gate and source at 27 C. At avdd of
+3.6 V, which the specification's supply range allows, the clock buffer, the
+StrongARM latches and their SR latches see the full supply between gate and
+source for half of every clock period. The ramp at ff_cold measured 3.63 V
+between gate and source, the clock swing at avdd. No margin on the rating is
+claimed, and a system that runs avdd above 3.3 V does so outside the kit's
+rating.
 
 Curves
 ------
@@ -601,12 +603,14 @@ Curves
 .. figure:: pictures/remtap_gm.png
    :width: 80%
 
-   Preamp gm against input common mode at each corner, relative to its value at avdd/2 (gm bench, CI run, extracted preamp).
+   Preamp gm against input common mode at each corner, relative to its value
+   at avdd/2 (gm bench, CI run, extracted preamp).
 
 .. figure:: pictures/remtap_dnl.png
    :width: 80%
 
-   DNL of the whole converter on the ramp at each corner (ramp, CI run, extracted unit). Every code is 16 ramp steps wide.
+   DNL of the whole converter on the ramp at each corner (ramp, CI run,
+   extracted unit). Every code is 16 ramp steps wide.
 
 Not signed off
 --------------
