@@ -1,6 +1,6 @@
 namespace eval bench {
     namespace export environment child_cpu_seconds read_file write_file simulate figure read_codes code_at
-    namespace export parameter_deck write_parameters run_model
+    namespace export parameter_deck write_parameters run_model converter_deck
 }
 
 proc bench::environment {name {default ""}} {
@@ -157,4 +157,26 @@ proc bench::run_model {root arguments} {
         puts stderr [read_file model.log]
         error "the model failed: $message"
     }
+}
+
+# The whole converter's deck (benches/ramp.sp) for an input given as
+# piecewise-linear points, a reference current, a stop time, a span over
+# which power is averaged and a file for the code record. The clock's rising
+# edges fall at period/2 + n*period, and reset is released at 1.25 periods.
+proc bench::converter_deck {root header netlist period staircase bias stop from to codes} {
+    return [string map [list \
+        @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
+        @PERIOD@ [format %.6e $period] \
+        @CLOCK_DELAY@ [format %.6e [expr {$period / 2.0}]] \
+        @CLOCK_HIGH@ [format %.6e [expr {$period / 2.0 - 1e-10}]] \
+        @STAIRCASE@ $staircase \
+        @RELEASE@ [format %.6e [expr {1.25 * $period}]] \
+        @RELEASE_END@ [format %.6e [expr {1.25 * $period + 1e-10}]] \
+        @STEP@ [format %.6e [expr {$period / 40.0}]] \
+        @MAXSTEP@ [format %.6e [expr {$period / 50.0}]] \
+        @STOP@ [format %.6e $stop] \
+        @POWER_FROM@ [format %.6e $from] \
+        @POWER_TO@ [format %.6e $to] \
+        @CODES@ $codes @BIAS@ $bias \
+        ] [read_file [file join $root benches ramp.sp]]]
 }

@@ -37,7 +37,6 @@ proc level {j} {
     return [expr {$::first + $j * $::step_volts}]
 }
 
-set template [read_file [file join $root benches ramp.sp]]
 file copy -force [file join $root build cosim remtap_encoder] [file join $folder remtap_encoder]
 cd $folder
 
@@ -54,21 +53,8 @@ for {set piece 0} {$piece < $pieces} {incr piece} {
         lappend points [format %.6e [expr {$change + 1e-10}]] [format %.6f [level [expr {$begin + $i}]]]
     }
     set stop [expr {[edge [expr {$warmup + $count}]] + 2.0 * $period}]
-    set deck [string map [list \
-        @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
-        @PERIOD@ [format %.6e $period] \
-        @CLOCK_DELAY@ [format %.6e [expr {$period / 2.0}]] \
-        @CLOCK_HIGH@ [format %.6e [expr {$period / 2.0 - 1e-10}]] \
-        @STAIRCASE@ [join $points " "] \
-        @RELEASE@ [format %.6e [expr {1.25 * $period}]] \
-        @RELEASE_END@ [format %.6e [expr {1.25 * $period + 1e-10}]] \
-        @STEP@ [format %.6e [expr {$period / 40.0}]] \
-        @MAXSTEP@ [format %.6e [expr {$period / 50.0}]] \
-        @STOP@ [format %.6e $stop] \
-        @POWER_FROM@ [format %.6e [edge $warmup]] \
-        @POWER_TO@ [format %.6e [edge [expr {$warmup + $count}]]] \
-        @CODES@ codes$piece.txt @BIAS@ 10u \
-        ] $template]
+    set deck [converter_deck $root $header $netlist $period [join $points " "] 10u $stop \
+        [edge $warmup] [edge [expr {$warmup + $count}]] codes$piece.txt]
     write_file ramp$piece.sp $deck
     lappend runs [dict create piece $piece low $low high $high begin $begin]
 }

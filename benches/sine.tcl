@@ -32,25 +32,10 @@ for {set i 0} {$i * 0.25e-9 <= $stop} {incr i} {
     lappend spice_points [format %.4e $time] [format %.6f [sine_at $time]]
 }
 
-set template [read_file [file join $root benches ramp.sp]]
 file copy -force [file join $root build cosim remtap_encoder] [file join $folder remtap_encoder]
 cd $folder
-write_file sine.sp [string map [list \
-    @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
-    @PERIOD@ [format %.6e $period] \
-    @CLOCK_DELAY@ [format %.6e [expr {$period / 2.0}]] \
-    @CLOCK_HIGH@ [format %.6e [expr {$period / 2.0 - 1e-10}]] \
-    @STAIRCASE@ [join $spice_points " "] \
-    @BIAS@ 10u \
-    @RELEASE@ [format %.6e [expr {1.25 * $period}]] \
-    @RELEASE_END@ [format %.6e [expr {1.25 * $period + 1e-10}]] \
-    @STEP@ [format %.6e [expr {$period / 40.0}]] \
-    @MAXSTEP@ [format %.6e [expr {$period / 50.0}]] \
-    @STOP@ [format %.6e $stop] \
-    @POWER_FROM@ [format %.6e [edge $warmup]] \
-    @POWER_TO@ [format %.6e [edge [expr {$warmup + $samples}]]] \
-    @CODES@ codes.txt \
-    ] $template]
+write_file sine.sp [converter_deck $root $header $netlist $period [join $spice_points " "] \
+    10u $stop [edge $warmup] [edge [expr {$warmup + $samples}]] codes.txt]
 write_file parameters.sp [parameter_deck $root $header $netlist]
 set cpu [simulate {sine parameters}]
 
@@ -98,8 +83,9 @@ proc compare {shift} {
 lassign [compare 0.0] differ largest model
 set table [open comparison.txt w]
 puts $table "# sample input_v transistor_code model_code"
-foreach code $transistor other $model n [lsearch -all [lrepeat $samples x] x] {
-    puts $table [format "%d %.4f %d %d" $n [sine_at [edge [expr {$n + $warmup}]]] $code $other]
+for {set n 0} {$n < $samples} {incr n} {
+    puts $table [format "%d %.4f %d %d" $n [sine_at [edge [expr {$n + $warmup}]]] \
+        [lindex $transistor $n] [lindex $model $n]]
 }
 close $table
 

@@ -19,27 +19,12 @@ proc edge {n} {
     return [expr {$::period / 2.0 + $n * $::period}]
 }
 
-set template [read_file [file join $root benches ramp.sp]]
 file copy -force [file join $root build cosim remtap_encoder] [file join $folder remtap_encoder]
 cd $folder
 
 set stop [expr {[edge $cycles] + 2.0 * $period}]
-write_file wakeup.sp [string map [list \
-    @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
-    @PERIOD@ [format %.6e $period] \
-    @CLOCK_DELAY@ [format %.6e [expr {$period / 2.0}]] \
-    @CLOCK_HIGH@ [format %.6e [expr {$period / 2.0 - 1e-10}]] \
-    @STAIRCASE@ "0 $level" \
-    @BIAS@ "pwl(0 1n 1n 10u)" \
-    @RELEASE@ [format %.6e [expr {1.25 * $period}]] \
-    @RELEASE_END@ [format %.6e [expr {1.25 * $period + 1e-10}]] \
-    @STEP@ [format %.6e [expr {$period / 40.0}]] \
-    @MAXSTEP@ [format %.6e [expr {$period / 50.0}]] \
-    @STOP@ [format %.6e $stop] \
-    @POWER_FROM@ [format %.6e [edge [expr {$cycles - 10}]]] \
-    @POWER_TO@ [format %.6e [edge $cycles]] \
-    @CODES@ codes.txt \
-    ] $template]
+write_file wakeup.sp [converter_deck $root $header $netlist $period "0 $level" \
+    "pwl(0 1n 1n 10u)" $stop [edge [expr {$cycles - 10}]] [edge $cycles] codes.txt]
 set cpu [simulate wakeup]
 
 # The code of decision n is registered on the falling edge 1.5 periods later
