@@ -14,7 +14,7 @@ remtap comparator delay at 2 mV overdrive on every tap
 * the input rests at the trial level; with stepping=1 it runs the sequence
 * around the trip point, each step 5 ns before a rising clock edge:
 * -50 mV to +2 mV, +50 mV to -2 mV, 0.2 V to +2 mV and 2.8 V to -2 mV.
-.subckt stepunit avdd dvdd clka vbn vbnc vbp vbpc q nominal=0 source=1k shift=0
+.subckt stepunit avdd dvdd clka vbn vbnc vbp vbpc vbnf vbnfc vbpf q nominal=0 source=1k shift=0
 .param trip={nominal + shift}
 .param s=stepping
 vin source 0 pwl(0 {trip - s*0.05} 37n {trip - s*0.05} 37.1n {trip + s*0.002}
@@ -24,14 +24,14 @@ vin source 0 pwl(0 {trip - s*0.05} 37n {trip - s*0.05} 37.1n {trip + s*0.002}
 rin source in 200
 vtap tapsource 0 {nominal}
 rtap tapsource tap {source}
-xunit avdd 0 dvdd 0 in tap clka vbn vbnc vbp vbpc q remtap_comparator
+xunit avdd 0 dvdd 0 in tap clka vbn vbnc vbp vbpc vbnf vbnfc vbpf q remtap_comparator
 .ends stepunit
 
 * supplies and reference current
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vcore}
 iref avdd ibias 10u
-xbias avdd 0 ibias vbn vbnc vbp vbpc remtap_bias
+xbias avdd 0 ibias vbn vbnc vbp vbpc vbnf vbnfc vbpf remtap_bias
 
 * clock through the real buffer
 vclk clksource 0 pulse(0 {vdd} 2n 0.1n 0.1n 9.9n 20n)
@@ -39,21 +39,21 @@ rclk clksource clk 50
 xclock avdd 0 dvdd 0 clk clka clkd remtap_clkbuf
 
 * all fifteen units
-xstep1 avdd dvdd clka vbn vbnc vbp vbpc q1 stepunit nominal=0.3625 source=467 shift={d1}
-xstep2 avdd dvdd clka vbn vbnc vbp vbpc q2 stepunit nominal=0.525 source=872 shift={d2}
-xstep3 avdd dvdd clka vbn vbnc vbp vbpc q3 stepunit nominal=0.6875 source=1215 shift={d3}
-xstep4 avdd dvdd clka vbn vbnc vbp vbpc q4 stepunit nominal=0.85 source=1495 shift={d4}
-xstep5 avdd dvdd clka vbn vbnc vbp vbpc q5 stepunit nominal=1.0125 source=1713 shift={d5}
-xstep6 avdd dvdd clka vbn vbnc vbp vbpc q6 stepunit nominal=1.175 source=1869 shift={d6}
-xstep7 avdd dvdd clka vbn vbnc vbp vbpc q7 stepunit nominal=1.3375 source=1962 shift={d7}
-xstep8 avdd dvdd clka vbn vbnc vbp vbpc q8 stepunit nominal=1.5 source=1994 shift={d8}
-xstep9 avdd dvdd clka vbn vbnc vbp vbpc q9 stepunit nominal=1.6625 source=1962 shift={d9}
-xstep10 avdd dvdd clka vbn vbnc vbp vbpc q10 stepunit nominal=1.825 source=1869 shift={d10}
-xstep11 avdd dvdd clka vbn vbnc vbp vbpc q11 stepunit nominal=1.9875 source=1713 shift={d11}
-xstep12 avdd dvdd clka vbn vbnc vbp vbpc q12 stepunit nominal=2.15 source=1495 shift={d12}
-xstep13 avdd dvdd clka vbn vbnc vbp vbpc q13 stepunit nominal=2.3125 source=1215 shift={d13}
-xstep14 avdd dvdd clka vbn vbnc vbp vbpc q14 stepunit nominal=2.475 source=872 shift={d14}
-xstep15 avdd dvdd clka vbn vbnc vbp vbpc q15 stepunit nominal=2.6375 source=467 shift={d15}
+xstep1 avdd dvdd clka vbn vbnc vbp vbpc vbnf vbnfc vbpf q1 stepunit nominal=0.3625 source=467 shift={d1}
+xstep2 avdd dvdd clka vbn vbnc vbp vbpc vbnf vbnfc vbpf q2 stepunit nominal=0.525 source=872 shift={d2}
+xstep3 avdd dvdd clka vbn vbnc vbp vbpc vbnf vbnfc vbpf q3 stepunit nominal=0.6875 source=1215 shift={d3}
+xstep4 avdd dvdd clka vbn vbnc vbp vbpc vbnf vbnfc vbpf q4 stepunit nominal=0.85 source=1495 shift={d4}
+xstep5 avdd dvdd clka vbn vbnc vbp vbpc vbnf vbnfc vbpf q5 stepunit nominal=1.0125 source=1713 shift={d5}
+xstep6 avdd dvdd clka vbn vbnc vbp vbpc vbnf vbnfc vbpf q6 stepunit nominal=1.175 source=1869 shift={d6}
+xstep7 avdd dvdd clka vbn vbnc vbp vbpc vbnf vbnfc vbpf q7 stepunit nominal=1.3375 source=1962 shift={d7}
+xstep8 avdd dvdd clka vbn vbnc vbp vbpc vbnf vbnfc vbpf q8 stepunit nominal=1.5 source=1994 shift={d8}
+xstep9 avdd dvdd clka vbn vbnc vbp vbpc vbnf vbnfc vbpf q9 stepunit nominal=1.6625 source=1962 shift={d9}
+xstep10 avdd dvdd clka vbn vbnc vbp vbpc vbnf vbnfc vbpf q10 stepunit nominal=1.825 source=1869 shift={d10}
+xstep11 avdd dvdd clka vbn vbnc vbp vbpc vbnf vbnfc vbpf q11 stepunit nominal=1.9875 source=1713 shift={d11}
+xstep12 avdd dvdd clka vbn vbnc vbp vbpc vbnf vbnfc vbpf q12 stepunit nominal=2.15 source=1495 shift={d12}
+xstep13 avdd dvdd clka vbn vbnc vbp vbpc vbnf vbnfc vbpf q13 stepunit nominal=2.3125 source=1215 shift={d13}
+xstep14 avdd dvdd clka vbn vbnc vbp vbpc vbnf vbnfc vbpf q14 stepunit nominal=2.475 source=872 shift={d14}
+xstep15 avdd dvdd clka vbn vbnc vbp vbpc vbnf vbnfc vbpf q15 stepunit nominal=2.6375 source=467 shift={d15}
 
 .control
 set num_threads=1

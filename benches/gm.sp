@@ -6,7 +6,7 @@ remtap preamp transconductance over input common mode
 vdd avdd 0 {vdd}
 vcore dvdd 0 {vcore}
 iref avdd ibias 10u
-xbias avdd 0 ibias vbn vbnc vbp vbpc remtap_bias
+xbias avdd 0 ibias vbn vbnc vbp vbpc vbnf vbnfc vbpf remtap_bias
 
 * vin and the mid-scale tap through their source resistance
 vcm cm 0 1.65
@@ -16,7 +16,7 @@ rvin vin_src inp 200
 rtap tap_src inn 2k
 
 * preamp loaded by its latch in precharge
-xpre avdd 0 inp inn outp outn vbn vbnc vbp vbpc remtap_preamp
+xpre avdd 0 inp inn outp outn vbn vbnc vbp vbpc vbnf vbnfc vbpf remtap_preamp
 vclk clka 0 0
 xlatch avdd 0 dvdd 0 clka outp outn q remtap_latch
 

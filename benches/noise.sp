@@ -8,7 +8,7 @@ remtap comparator input-referred noise estimate
 vdd avdd 0 {vdd}
 vcore dvdd 0 {vcore}
 iref avdd ibias 10u
-xbias avdd 0 ibias vbn vbnc vbp vbpc remtap_bias
+xbias avdd 0 ibias vbn vbnc vbp vbpc vbnf vbnfc vbpf remtap_bias
 vclk clka 0 0
 
 * Taps 1, 8 and 15 each get a unit of their own in one circuit, because at
@@ -18,21 +18,21 @@ vlow low 0 0.3625
 vposlow low_source low dc 0 ac 1
 rinlow low_source inp_low 200
 rtaplow low inn_low 117.2
-xprelow avdd 0 inp_low inn_low outp_low outn_low vbn vbnc vbp vbpc remtap_preamp
+xprelow avdd 0 inp_low inn_low outp_low outn_low vbn vbnc vbp vbpc vbnf vbnfc vbpf remtap_preamp
 xlatchlow avdd 0 dvdd 0 clka outp_low outn_low q_low remtap_latch
 
 vmid mid 0 1.5
 vposmid mid_source mid dc 0 ac 1
 rinmid mid_source inp_mid 200
 rtapmid mid inn_mid 500
-xpremid avdd 0 inp_mid inn_mid outp_mid outn_mid vbn vbnc vbp vbpc remtap_preamp
+xpremid avdd 0 inp_mid inn_mid outp_mid outn_mid vbn vbnc vbp vbpc vbnf vbnfc vbpf remtap_preamp
 xlatchmid avdd 0 dvdd 0 clka outp_mid outn_mid q_mid remtap_latch
 
 vhigh high 0 2.6375
 vposhigh high_source high dc 0 ac 1
 rinhigh high_source inp_high 200
 rtaphigh high inn_high 117.2
-xprehigh avdd 0 inp_high inn_high outp_high outn_high vbn vbnc vbp vbpc remtap_preamp
+xprehigh avdd 0 inp_high inn_high outp_high outn_high vbn vbnc vbp vbpc vbnf vbnfc vbpf remtap_preamp
 xlatchhigh avdd 0 dvdd 0 clka outp_high outn_high q_high remtap_latch
 
 .control

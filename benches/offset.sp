@@ -7,7 +7,7 @@ remtap comparator offset at the lowest, middle and highest taps
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vcore}
 iref avdd ibias 10u
-xbias avdd 0 ibias vbn vbnc vbp vbpc remtap_bias
+xbias avdd 0 ibias vbn vbnc vbp vbpc vbnf vbnfc vbpf remtap_bias
 
 * clock through the real buffer, loaded by 12 more latch clock inputs
 vclk clksource 0 pulse(0 {vdd} 2n 0.1n 0.1n 9.9n 20n)
@@ -20,19 +20,19 @@ vtap1 tap1source 0 0.3625
 rtap1 tap1source tap1 469
 vin1 in1source 0 {0.3625 + low}
 rin1 in1source in1 200
-xunit1 avdd 0 dvdd 0 in1 tap1 clka vbn vbnc vbp vbpc q1 remtap_comparator
+xunit1 avdd 0 dvdd 0 in1 tap1 clka vbn vbnc vbp vbpc vbnf vbnfc vbpf q1 remtap_comparator
 
 vtap8 tap8source 0 1.5
 rtap8 tap8source tap8 2000
 vin8 in8source 0 {1.5 + mid}
 rin8 in8source in8 200
-xunit8 avdd 0 dvdd 0 in8 tap8 clka vbn vbnc vbp vbpc q8 remtap_comparator
+xunit8 avdd 0 dvdd 0 in8 tap8 clka vbn vbnc vbp vbpc vbnf vbnfc vbpf q8 remtap_comparator
 
 vtap15 tap15source 0 2.6375
 rtap15 tap15source tap15 469
 vin15 in15source 0 {2.6375 + high}
 rin15 in15source in15 200
-xunit15 avdd 0 dvdd 0 in15 tap15 clka vbn vbnc vbp vbpc q15 remtap_comparator
+xunit15 avdd 0 dvdd 0 in15 tap15 clka vbn vbnc vbp vbpc vbnf vbnfc vbpf q15 remtap_comparator
 
 .control
 set num_threads=1

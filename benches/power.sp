@@ -24,24 +24,24 @@ rin vinsource vin 200
 
 xladder vrefp vrefn 0 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5
 + tap4 tap3 tap2 tap1 remtap_ladder
-xbias avdd_bias 0 ibias vbn vbnc vbp vbpc remtap_bias
+xbias avdd_bias 0 ibias vbn vbnc vbp vbpc vbnf vbnfc vbpf remtap_bias
 xclock avdd_clock 0 dvdd_clock 0 clk clka clkd remtap_clkbuf
 cwirevin vin 0 120f
-xunit1 avdd_units 0 dvdd_units 0 vin tap1 clka vbn vbnc vbp vbpc therm1 remtap_comparator
-xunit2 avdd_units 0 dvdd_units 0 vin tap2 clka vbn vbnc vbp vbpc therm2 remtap_comparator
-xunit3 avdd_units 0 dvdd_units 0 vin tap3 clka vbn vbnc vbp vbpc therm3 remtap_comparator
-xunit4 avdd_units 0 dvdd_units 0 vin tap4 clka vbn vbnc vbp vbpc therm4 remtap_comparator
-xunit5 avdd_units 0 dvdd_units 0 vin tap5 clka vbn vbnc vbp vbpc therm5 remtap_comparator
-xunit6 avdd_units 0 dvdd_units 0 vin tap6 clka vbn vbnc vbp vbpc therm6 remtap_comparator
-xunit7 avdd_units 0 dvdd_units 0 vin tap7 clka vbn vbnc vbp vbpc therm7 remtap_comparator
-xunit8 avdd_units 0 dvdd_units 0 vin tap8 clka vbn vbnc vbp vbpc therm8 remtap_comparator
-xunit9 avdd_units 0 dvdd_units 0 vin tap9 clka vbn vbnc vbp vbpc therm9 remtap_comparator
-xunit10 avdd_units 0 dvdd_units 0 vin tap10 clka vbn vbnc vbp vbpc therm10 remtap_comparator
-xunit11 avdd_units 0 dvdd_units 0 vin tap11 clka vbn vbnc vbp vbpc therm11 remtap_comparator
-xunit12 avdd_units 0 dvdd_units 0 vin tap12 clka vbn vbnc vbp vbpc therm12 remtap_comparator
-xunit13 avdd_units 0 dvdd_units 0 vin tap13 clka vbn vbnc vbp vbpc therm13 remtap_comparator
-xunit14 avdd_units 0 dvdd_units 0 vin tap14 clka vbn vbnc vbp vbpc therm14 remtap_comparator
-xunit15 avdd_units 0 dvdd_units 0 vin tap15 clka vbn vbnc vbp vbpc therm15 remtap_comparator
+xunit1 avdd_units 0 dvdd_units 0 vin tap1 clka vbn vbnc vbp vbpc vbnf vbnfc vbpf therm1 remtap_comparator
+xunit2 avdd_units 0 dvdd_units 0 vin tap2 clka vbn vbnc vbp vbpc vbnf vbnfc vbpf therm2 remtap_comparator
+xunit3 avdd_units 0 dvdd_units 0 vin tap3 clka vbn vbnc vbp vbpc vbnf vbnfc vbpf therm3 remtap_comparator
+xunit4 avdd_units 0 dvdd_units 0 vin tap4 clka vbn vbnc vbp vbpc vbnf vbnfc vbpf therm4 remtap_comparator
+xunit5 avdd_units 0 dvdd_units 0 vin tap5 clka vbn vbnc vbp vbpc vbnf vbnfc vbpf therm5 remtap_comparator
+xunit6 avdd_units 0 dvdd_units 0 vin tap6 clka vbn vbnc vbp vbpc vbnf vbnfc vbpf therm6 remtap_comparator
+xunit7 avdd_units 0 dvdd_units 0 vin tap7 clka vbn vbnc vbp vbpc vbnf vbnfc vbpf therm7 remtap_comparator
+xunit8 avdd_units 0 dvdd_units 0 vin tap8 clka vbn vbnc vbp vbpc vbnf vbnfc vbpf therm8 remtap_comparator
+xunit9 avdd_units 0 dvdd_units 0 vin tap9 clka vbn vbnc vbp vbpc vbnf vbnfc vbpf therm9 remtap_comparator
+xunit10 avdd_units 0 dvdd_units 0 vin tap10 clka vbn vbnc vbp vbpc vbnf vbnfc vbpf therm10 remtap_comparator
+xunit11 avdd_units 0 dvdd_units 0 vin tap11 clka vbn vbnc vbp vbpc vbnf vbnfc vbpf therm11 remtap_comparator
+xunit12 avdd_units 0 dvdd_units 0 vin tap12 clka vbn vbnc vbp vbpc vbnf vbnfc vbpf therm12 remtap_comparator
+xunit13 avdd_units 0 dvdd_units 0 vin tap13 clka vbn vbnc vbp vbpc vbnf vbnfc vbpf therm13 remtap_comparator
+xunit14 avdd_units 0 dvdd_units 0 vin tap14 clka vbn vbnc vbp vbpc vbnf vbnfc vbpf therm14 remtap_comparator
+xunit15 avdd_units 0 dvdd_units 0 vin tap15 clka vbn vbnc vbp vbpc vbnf vbnfc vbpf therm15 remtap_comparator
 
 .control
 set num_threads=1

@@ -12,13 +12,13 @@ vin source 0 pwl(0 {trip - stepping*0.05} 37n {trip - stepping*0.05} 37.1n {trip
 rin source in 200
 vtap tapsource 0 1.5
 rtap tapsource tap 2k
-xunit avdd 0 dvdd 0 in tap clka vbn vbnc vbp vbpc q remtap_comparator
+xunit avdd 0 dvdd 0 in tap clka vbn vbnc vbp vbpc vbnf vbnfc vbpf q remtap_comparator
 
 * supplies and reference current
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vcore}
 iref avdd ibias 10u
-xbias avdd 0 ibias vbn vbnc vbp vbpc remtap_bias
+xbias avdd 0 ibias vbn vbnc vbp vbpc vbnf vbnfc vbpf remtap_bias
 
 * clock through the real buffer, loaded by 14 more latch clock inputs
 vclk clksource 0 pulse(0 {vdd} 2n 0.1n 0.1n 9.9n 20n)

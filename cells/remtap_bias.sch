@@ -11,6 +11,59 @@ C {iopin.sym} 2380 -560 0 0 {name=p4 lab=vbn}
 C {iopin.sym} 2380 -510 0 0 {name=p5 lab=vbnc}
 C {iopin.sym} 2380 -460 0 0 {name=p6 lab=vbp}
 C {iopin.sym} 2380 -410 0 0 {name=p7 lab=vbpc}
+C {iopin.sym} 2380 -360 0 0 {name=p8 lab=vbnf}
+C {iopin.sym} 2380 -310 0 0 {name=p9 lab=vbnfc}
+C {iopin.sym} 2380 -260 0 0 {name=p10 lab=vbpf}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -500 0 0 {name=MPBF l=4u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.85p ad=0.85p ps=5.68u pd=5.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -220 0 0 {name=MNSFC l=2u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=1.1p ad=1.1p ps=8.2u pd=8.2u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -100 0 0 {name=MNSF l=2u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=1.1p ad=1.1p ps=8.2u pd=8.2u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/cap_cmim.sym} 2860 -450 0 0 {name=CDPF model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -600 0 0 {name=MPSD l=2u w=12u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X as=2.64p ad=2.64p ps=16.6u pd=16.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -500 0 0 {name=MPSDC l=0.5u w=27.5u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X as=6.05p ad=6.05p ps=35.2u pd=35.2u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 -220 0 0 {name=MNRF l=2u w=10u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=2.65p ad=1.9p ps=17.12u pd=11.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/rppd.sym} 3120 -100 0 0 {name=RRF w=0.5e-6 l=38e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 3260 -230 0 0 {name=CDF model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -600 0 0 {name=MPSG l=2u w=12u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X as=2.64p ad=2.64p ps=16.6u pd=16.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -500 0 0 {name=MPSGC l=0.5u w=27.5u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X as=6.05p ad=6.05p ps=35.2u pd=35.2u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 -220 0 0 {name=MNBF l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/cap_cmim.sym} 3660 -230 0 0 {name=CDFC model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2780 -500 0 1 {name=l101 lab=avdd}
+C {lab_pin.sym} 2860 -700 0 1 {name=l102 lab=avdd}
+C {lab_pin.sym} 2680 -220 0 0 {name=l103 lab=ibias}
+C {lab_pin.sym} 2780 -220 0 1 {name=l104 lab=avss}
+C {lab_wire.sym} 2720 -160 0 1 {name=l105 lab=sink_f}
+C {lab_pin.sym} 2680 -100 0 0 {name=l106 lab=ref_n}
+C {lab_pin.sym} 2720 0 0 1 {name=l107 lab=avss}
+C {lab_wire.sym} 2860 -420 0 1 {name=l108 lab=vbpf}
+C {lab_pin.sym} 3120 -700 0 1 {name=l109 lab=avdd}
+C {lab_pin.sym} 3180 -600 0 1 {name=l110 lab=avdd}
+C {lab_pin.sym} 3080 -600 0 0 {name=l111 lab=vbp}
+C {lab_wire.sym} 3120 -550 0 1 {name=l112 lab=src_d}
+C {lab_pin.sym} 3180 -500 0 1 {name=l113 lab=avdd}
+C {lab_pin.sym} 3080 -500 0 0 {name=l114 lab=vbpc}
+C {lab_pin.sym} 3260 0 0 1 {name=l115 lab=avss}
+C {lab_pin.sym} 3180 -220 0 1 {name=l116 lab=avss}
+C {lab_wire.sym} 3120 -160 0 1 {name=l117 lab=deg_r}
+C {lab_pin.sym} 3120 0 0 1 {name=l118 lab=avss}
+C {lab_wire.sym} 3260 -300 0 1 {name=l119 lab=vbnf}
+C {lab_pin.sym} 3520 -700 0 1 {name=l120 lab=avdd}
+C {lab_pin.sym} 3580 -600 0 1 {name=l121 lab=avdd}
+C {lab_pin.sym} 3480 -600 0 0 {name=l122 lab=vbp}
+C {lab_wire.sym} 3520 -550 0 1 {name=l123 lab=src_g}
+C {lab_pin.sym} 3580 -500 0 1 {name=l124 lab=avdd}
+C {lab_pin.sym} 3480 -500 0 0 {name=l125 lab=vbpc}
+C {lab_pin.sym} 3660 0 0 1 {name=l126 lab=avss}
+C {lab_pin.sym} 3520 0 0 1 {name=l127 lab=avss}
+C {lab_wire.sym} 3660 -300 0 1 {name=l128 lab=vbnfc}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 -220 0 0 {name=MNIC l=2u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=1.1p ad=1.1p ps=8.2u pd=8.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 -100 0 0 {name=MNI l=2u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=1.1p ad=1.1p ps=8.2u pd=8.2u
@@ -184,3 +237,49 @@ T {copy of an N tail stack: vbn gives 10 uA at the tails' drain voltage} 1290 -2
 T {1.8/2: vbnc near 1.08 V, 0.33 V across the tail sources} 1840 -226 0 0 0.2 0.2 {}
 T {36 x 36 um: about 1.9 pF on each line} 890 -396 0 1 0.2 0.2 {}
 T {every branch is forced by ibias, so no start-up circuit is needed} -520 40 0 0 0.2 0.2 {}
+N 2720 -530 2720 -700 {lab=avdd}
+N 2720 -500 2780 -500 {lab=avdd}
+N 2720 -470 2720 -420 {lab=vbpf}
+N 2720 -420 2720 -250 {lab=vbpf}
+N 2680 -500 2660 -500 {lab=vbpf}
+N 2660 -500 2660 -420 {lab=vbpf}
+N 2660 -420 2720 -420 {lab=vbpf}
+N 2720 -420 2860 -420 {lab=vbpf}
+N 2860 -480 2860 -700 {lab=avdd}
+N 2720 -700 2860 -700 {lab=avdd}
+N 2720 -220 2780 -220 {lab=avss}
+N 2720 -190 2720 -130 {lab=sink_f}
+N 2720 -100 2720 -70 {lab=avss}
+N 2720 -70 2720 0 {lab=avss}
+N 3120 -630 3120 -700 {lab=avdd}
+N 3120 -600 3180 -600 {lab=avdd}
+N 3120 -570 3120 -530 {lab=src_d}
+N 3120 -500 3180 -500 {lab=avdd}
+N 3120 -470 3120 -300 {lab=vbnf}
+N 3120 -300 3120 -250 {lab=vbnf}
+N 3080 -220 3060 -220 {lab=vbnf}
+N 3060 -220 3060 -300 {lab=vbnf}
+N 3060 -300 3120 -300 {lab=vbnf}
+N 3120 -300 3260 -300 {lab=vbnf}
+N 3260 -300 3260 -260 {lab=vbnf}
+N 3260 -200 3260 0 {lab=avss}
+N 3120 -220 3180 -220 {lab=avss}
+N 3120 -190 3120 -130 {lab=deg_r}
+N 3120 -70 3120 0 {lab=avss}
+N 3520 -630 3520 -700 {lab=avdd}
+N 3520 -600 3580 -600 {lab=avdd}
+N 3520 -570 3520 -530 {lab=src_g}
+N 3520 -500 3580 -500 {lab=avdd}
+N 3520 -470 3520 -300 {lab=vbnfc}
+N 3520 -300 3520 -250 {lab=vbnfc}
+N 3480 -220 3460 -220 {lab=vbnfc}
+N 3460 -220 3460 -300 {lab=vbnfc}
+N 3460 -300 3520 -300 {lab=vbnfc}
+N 3520 -300 3660 -300 {lab=vbnfc}
+N 3660 -300 3660 -260 {lab=vbnfc}
+N 3660 -200 3660 0 {lab=avss}
+N 3520 -220 3520 -190 {lab=avss}
+N 3520 -190 3520 0 {lab=avss}
+T {2.5/4 diode: vbpf puts the fold nodes 0.2 V above the mirror's saturation} 2560 -536 0 1 0.2 0.2 {}
+T {4 of the fold sink's 9 fingers over 38 um of rppd: vbnf gives 2.3I in each sink} 2960 -276 0 1 0.2 0.2 {}
+T {1/4 diode: vbnfc about 1.4 V, low_p 0.2 V above the sinks' saturation} 3360 -276 0 1 0.2 0.2 {}

@@ -14,6 +14,9 @@ C {iopin.sym} -500 -580 0 1 {name=p7 lab=vbn}
 C {iopin.sym} -500 -530 0 1 {name=p8 lab=vbnc}
 C {iopin.sym} -500 -480 0 1 {name=p9 lab=vbp}
 C {iopin.sym} -500 -430 0 1 {name=p10 lab=vbpc}
+C {iopin.sym} -500 -380 0 1 {name=p11 lab=vbnf}
+C {iopin.sym} -500 -330 0 1 {name=p12 lab=vbnfc}
+C {iopin.sym} -500 -280 0 1 {name=p13 lab=vbpf}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 -240 0 0 {name=MN1 l=0.8u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=2.04p ad=1.14p ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -240 0 1 {name=MN2 l=0.8u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=2.04p ad=1.14p ps=13.36u pd=6.76u
@@ -62,29 +65,35 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 -830 0 0 {name=MP5 l=0.4u w=15u ng=2 m=1 model=
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 -830 0 1 {name=MP6 l=0.4u w=15u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=5.1p ad=2.85p ps=31.36u pd=15.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2520 0 0 1 {name=MNFP l=2u w=15u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X as=3p ad=3p ps=22u pd=22u
+C {sg13g2_pr/sg13_hv_nmos.sym} 2520 -130 0 1 {name=MNFP l=2u w=22.5u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X as=4.65p ad=4.65p ps=28.72u pd=28.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3700 0 0 0 {name=MNFN l=2u w=15u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X as=3p ad=3p ps=22u pd=22u
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 -130 0 0 {name=MNFN l=2u w=22.5u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X as=4.65p ad=4.65p ps=28.72u pd=28.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2520 -970 0 1 {name=MNCP l=0.5u w=12u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=2.64p ad=2.64p ps=16.6u pd=16.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3700 -970 0 0 {name=MNCN l=0.5u w=12u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=2.64p ad=2.64p ps=16.6u pd=16.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2520 -1070 0 1 {name=MPRP l=0.4u w=6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=2.04p ad=1.14p ps=13.36u pd=6.76u
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 -1070 0 1 {name=MPRP l=0.8u w=3.75u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=1.275p ad=0.7125p ps=8.86u pd=4.51u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2720 -1070 0 0 {name=MPMP l=0.4u w=6.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=2.176p ad=1.216p ps=14.16u pd=7.16u
+C {sg13g2_pr/sg13_hv_pmos.sym} 2720 -1070 0 0 {name=MPMP l=0.8u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3700 -1070 0 0 {name=MPRN l=0.4u w=6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=2.04p ad=1.14p ps=13.36u pd=6.76u
+C {sg13g2_pr/sg13_hv_pmos.sym} 3700 -1070 0 0 {name=MPRN l=0.8u w=3.75u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=1.275p ad=0.7125p ps=8.86u pd=4.51u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -1070 0 1 {name=MPMN l=0.4u w=6.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=2.176p ad=1.216p ps=14.16u pd=7.16u
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -1070 0 1 {name=MPMN l=0.8u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2720 -330 0 0 {name=MPOP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -330 0 1 {name=MPON l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/rppd.sym} 2500 0 0 0 {name=RSP w=0.5e-6 l=16e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3720 0 0 1 {name=RSN w=0.5e-6 l=16e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2460 -130 0 0 {name=l90 lab=avss}
+C {lab_pin.sym} 3760 -130 0 1 {name=l91 lab=avss}
+C {lab_wire.sym} 2500 -65 0 0 {name=l92 lab=deg_p}
+C {lab_wire.sym} 3720 -65 0 1 {name=l93 lab=deg_n}
 C {sg13g2_pr/rppd.sym} 2740 -200 0 0 {name=RLP w=0.5e-6 l=52e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 3480 -100 0 1 {name=RLN w=0.5e-6 l=52e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3090 10 0 0 {name=MNCM l=2u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.612p ad=0.612p ps=4.28u pd=4.28u
+C {sg13g2_pr/sg13_hv_nmos.sym} 3090 10 0 0 {name=MNCM l=2u w=2.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.884p ad=0.884p ps=5.88u pd=5.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {capa.sym} 2950 -235 0 0 {name=Cwire_outp value=3f}
 C {capa.sym} 3270 -235 0 0 {name=Cwire_outn value=3f}
@@ -131,20 +140,20 @@ C {lab_pin.sym} 1420 -240 0 0 {name=l30 lab=inp}
 C {lab_pin.sym} 1720 -240 0 1 {name=l31 lab=inn}
 C {lab_pin.sym} 1320 -840 0 1 {name=l32 lab=avss}
 C {lab_pin.sym} 1760 -110 0 1 {name=l33 lab=avss}
-C {lab_pin.sym} 2540 -970 0 1 {name=l34 lab=vbnc}
+C {lab_pin.sym} 2540 -970 0 1 {name=l34 lab=vbnfc}
 C {lab_pin.sym} 2390 -970 0 0 {name=l35 lab=avss}
-C {lab_pin.sym} 2540 0 0 1 {name=l36 lab=vbn}
+C {lab_pin.sym} 2540 -130 0 1 {name=l36 lab=vbnf}
 C {lab_pin.sym} 2400 -460 0 1 {name=l37 lab=avss}
 C {lab_pin.sym} 2840 -460 0 1 {name=l38 lab=avss}
-C {lab_pin.sym} 2700 -330 0 0 {name=l39 lab=vbpc}
+C {lab_pin.sym} 2700 -330 0 0 {name=l39 lab=vbpf}
 C {lab_pin.sym} 2850 -330 0 1 {name=l40 lab=avdd}
 C {lab_pin.sym} 2950 -205 0 1 {name=l41 lab=avss}
-C {lab_pin.sym} 3680 -970 0 0 {name=l42 lab=vbnc}
+C {lab_pin.sym} 3680 -970 0 0 {name=l42 lab=vbnfc}
 C {lab_pin.sym} 3830 -970 0 1 {name=l43 lab=avss}
-C {lab_pin.sym} 3680 0 0 0 {name=l44 lab=vbn}
+C {lab_pin.sym} 3680 -130 0 0 {name=l44 lab=vbnf}
 C {lab_pin.sym} 3820 -460 0 1 {name=l45 lab=avss}
 C {lab_pin.sym} 3380 -460 0 1 {name=l46 lab=avss}
-C {lab_pin.sym} 3520 -330 0 1 {name=l47 lab=vbpc}
+C {lab_pin.sym} 3520 -330 0 1 {name=l47 lab=vbpf}
 C {lab_pin.sym} 3370 -330 0 0 {name=l48 lab=avdd}
 C {lab_pin.sym} 3270 -205 0 1 {name=l49 lab=avss}
 C {lab_wire.sym} 100 -170 0 0 {name=l50 lab=tail_n3}
@@ -290,9 +299,10 @@ N 2560 -1020 2560 -1070 {lab=return_p}
 N 2500 -970 2390 -970 {lab=avss}
 N 2500 -940 2500 -700 {lab=low_p}
 N 2500 -700 2500 -520 {lab=low_p}
-N 2500 -520 2500 -30 {lab=low_p}
+N 2500 -520 2500 -160 {lab=low_p}
 N 2500 30 2500 100 {lab=avss}
-N 2500 0 2500 30 {lab=avss}
+N 2500 -130 2460 -130 {lab=avss}
+N 2500 -100 2500 -30 {lab=deg_p}
 N 2500 -520 2400 -520 {lab=low_p}
 N 2740 -1100 2740 -1170 {lab=avdd}
 N 2740 -1070 2740 -1100 {lab=avdd}
@@ -317,9 +327,10 @@ N 3660 -1020 3660 -1070 {lab=return_n}
 N 3720 -970 3830 -970 {lab=avss}
 N 3720 -940 3720 -740 {lab=low_n}
 N 3720 -740 3720 -520 {lab=low_n}
-N 3720 -520 3720 -30 {lab=low_n}
+N 3720 -520 3720 -160 {lab=low_n}
 N 3720 30 3720 100 {lab=avss}
-N 3720 0 3720 30 {lab=avss}
+N 3720 -130 3760 -130 {lab=avss}
+N 3720 -100 3720 -30 {lab=deg_n}
 N 3720 -520 3820 -520 {lab=low_n}
 N 3480 -1100 3480 -1170 {lab=avdd}
 N 3480 -1070 3480 -1100 {lab=avdd}
@@ -407,12 +418,13 @@ T {12/0.4: gm matched to the NMOS pairs at the same current, pair offset sigma 2
 T {third pair, matched to MP1 and MP2} 930 -836 0 0 0.2 0.2 {}
 T {6 fingers against 5: I plus 20 percent} 900 -6 0 0 0.2 0.2 {}
 T {15/0.4, wider than MP1: N3 comes on a little later, which flattens the crossover} -70 -836 0 1 0.2 0.2 {}
-T {15 fingers: 3I keeps the fold cascode on and the mirror fast under a full P pair side} 2400 -6 0 1 0.2 0.2 {}
-T {holds low_p and low_n near 0.34 V} 2320 -976 0 1 0.2 0.2 {}
-T {MPMP and MPMN 6.4 against 6: make up for their 0.25 V drain} 2400 -1076 0 1 0.2 0.2 {}
-T {4/0.4: keeps the fold nodes near avdd minus 0.25 V and the outputs light} 2920 -336 0 0 0.2 0.2 {}
+T {22.5/2 on vbnf: 2.3I keeps a branch above its signal current at full drive} 2400 -136 0 1 0.2 0.2 {}
+T {16 um, 0.2 V: degeneration cuts the sinks' share of offset} 2440 -6 0 1 0.2 0.2 {}
+T {vbnfc holds low_p and low_n near 0.65 V, 0.2 V above the sinks' saturation} 2320 -976 0 1 0.2 0.2 {}
+T {4/0.8 against 3.75/0.8: long for matching, the copy makes up for its lower drain} 2400 -1076 0 1 0.2 0.2 {}
+T {4/0.4 on vbpf: fold nodes near avdd minus 0.65 V, 0.2 V above the mirror's saturation} 2920 -336 0 0 0.2 0.2 {}
 T {26.5 kohm: gain near 2.9 into the latch} 2890 -192 0 0 0.2 0.2 {}
-T {1.8/2: output common mode near 1.65 V at tt} 3210 0 0 0 0.2 0.2 {}
+T {2.6/2: output common mode near 1.6 V at tt, 0.2 V of headroom for MPOP at ss_hot} 3210 0 0 0 0.2 0.2 {}
 T {estimated wire loads} -620 -270 0 0 0.2 0.2 {}
 T {bodies on avdd: a well tied to its tail follows vin and kicks the tap} 1770 -806 0 0 0.2 0.2 {}
 T {20 kohm: delays the NMOS pairs' path to match the PMOS pairs' folded path as drawn} 1850 -546 0 0 0.2 0.2 {}
