@@ -3,7 +3,9 @@ source [file join $root benches common.tcl]
 namespace import bench::*
 
 set folder [environment SIGNOFF_DIR]
-set encoder [file join $root rtl remtap_encoder.sv]
+set rtl [file join $root rtl]
+set encoder [file join $rtl remtap_encoder.sv]
+set model [file join $root model remtap_model.sv]
 set bench [file join $root sim remtap_encoder_tb.sv]
 set reset [file join $root sim remtap_encoder_reset_tb.sv]
 
@@ -40,13 +42,16 @@ proc state {log} {
 cd $folder
 set before [child_cpu_seconds]
 
+# The bench drives the encoder through the model, which includes the encoder
+# from rtl.
+
 # icarus
-run icarus_build.log iverilog -g2012 -s remtap_encoder_tb -o encoder_tb.vvp $bench $encoder
+run icarus_build.log iverilog -g2012 -I $rtl -s remtap_encoder_tb -o encoder_tb.vvp $bench $model
 run icarus.log vvp -n encoder_tb.vvp
 
 # verilator
-run verilator_build.log verilator --binary -j 2 --top-module remtap_encoder_tb \
-    -Mdir verilator $bench $encoder
+run verilator_build.log verilator --binary -j 2 --no-sched-zero-delay -I$rtl \
+    --top-module remtap_encoder_tb -Mdir verilator $bench $model
 run verilator.log verilator/Vremtap_encoder_tb
 
 # reset test in icarus
@@ -67,11 +72,19 @@ if {$icarus_state ne $verilator_state} {
     exit 1
 }
 
+# Words that are not thermometer codes give the vote its work.
+set irregular [count icarus.log irregular_words]
+if {$irregular != [count verilator.log irregular_words]} {
+    puts stderr "the simulators saw different numbers of irregular words"
+    exit 1
+}
+
 set icarus_failures [count icarus.log failures]
 set verilator_failures [count verilator.log failures]
 set unknown [count reset.log unknown_outputs]
 
 puts "checks = $icarus_checks"
+puts "irregular_words = $irregular"
 puts "icarus_failures = $icarus_failures"
 puts "verilator_failures = $verilator_failures"
 puts "failures = [expr {$icarus_failures + $verilator_failures}]"
