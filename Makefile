@@ -58,14 +58,10 @@ build/extracted/merged/%.spice: $(LAYOUT) $(LVS_NETLISTS) scripts/merge_fingers.
 	@mkdir -p $(@D)
 	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
-# own measurement of the substrate-tie distance and wide-metal spacing, which
-# fails on a tie farther than 20 um or on any violation
+# The rules bench in signoff/remtap.toml runs this script and judges its
+# figures, so this target only prints them.
 layout-rules: $(LAYOUT)
-	$(PYTHON_EXE) measure/layout_rules.py $< remtap_comparator | tee build/layout_rules.txt
-	@awk '$$1 == "lub_max_distance_um" { lub = $$3 } \
-	  $$1 == "wide_space_violations" || $$1 == "kit_drc_violations" { bad += $$3; seen++ } \
-	  END { if (lub == "" || seen != 2 || lub > 20 || bad > 0) { print "layout rules not met" > "/dev/stderr"; exit 1 } }' \
-	  build/layout_rules.txt
+	$(PYTHON_EXE) measure/layout_rules.py $< remtap_comparator
 
 doc/pictures/remtap_comparator_layout.png: $(LAYOUT) scripts/render_layout.py
 	klayout -zz -r scripts/render_layout.py
@@ -142,7 +138,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: all tcltest layout-rules
+test: all tcltest
 	$(MAKE) --no-print-directory pending
 	signoff run $(UNIT_CONFIG) | tee build/signoff_unit.log
 	@tail -n 1 build/signoff_unit.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'

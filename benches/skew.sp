@@ -5,8 +5,13 @@ remtap sampling delay of every tap under the full-scale sine
 .option klu
 
 * -0.5 dBFS at 23.39 MHz, the sine starts at mid-scale and rising
-.csparam period={1/23.39e6}
+.param midscale=1.5
 .param amplitude={1.3 * 10**(-0.5/20)}
+.param frequency=23.39e6
+.csparam midscale={midscale}
+.csparam amplitude={amplitude}
+.csparam frequency={frequency}
+.csparam period={1/frequency}
 
 * supplies, references and reference current
 vavdd avdd 0 {vdd}
@@ -20,7 +25,7 @@ iref avdd ibias 10u
 vclk clk 0 0
 
 * input through 200 ohm
-vin vinsource 0 dc 1.5 sin(1.5 {amplitude} 23.39meg 0 0 0)
+vin vinsource 0 dc {midscale} sin({midscale} {amplitude} {frequency} 0 0 0)
 rin vinsource vin 200
 
 xflash avdd 0 dvdd 0 vin vrefp vrefn ibias clk clkd
@@ -91,6 +96,11 @@ while k < units
   let k = k + 1
 end
 
+* delays for the post, measure/skew.tcl
+echo "# sine midscale_v amplitude_v frequency_hz" > skew_delays.txt
+echo "sine $&midscale $&amplitude $&frequency" >> skew_delays.txt
+echo "taps $&units" >> skew_delays.txt
+echo "# tap level_v rise_ps fall_ps" >> skew_delays.txt
 let k = 0
 while k < units
   let unit = k + 1
@@ -98,20 +108,18 @@ while k < units
   let late_rise = 1e12 * rising[k]
   let late_fall = 1e12 * falling[k]
   let moved = 1000 * motion[k]
-  let level_mv = 1000 * dc1.static[k]
+  let level = dc1.static[k]
+  let level_mv = 1000 * level
   echo "tap$&unit level_mv = $&level_mv rise_ps = $&late_rise fall_ps = $&late_fall motion_mv = $&moved"
+  echo "tap $&unit $&level $&late_rise $&late_fall" >> skew_delays.txt
   let k = k + 1
 end
 
-let earliest = vecmin(rising)
-let candidate = vecmin(falling)
-let earliest = earliest * (earliest le candidate) + candidate * (candidate lt earliest)
 let latest = vecmax(rising)
 let candidate = vecmax(falling)
 let latest = latest * (latest ge candidate) + candidate * (candidate gt latest)
-let sampling_skew_ps = 1e12 * (latest - earliest)
 let sampling_delay_max_ps = 1e12 * latest
 let tap_motion_mv = 1000 * vecmax(motion)
-print sampling_skew_ps sampling_delay_max_ps tap_motion_mv
+print sampling_delay_max_ps tap_motion_mv
 .endc
 .end

@@ -1,5 +1,18 @@
 namespace eval gm {
-    namespace export read_sweep flatness
+    namespace export read_sweep flatness read_table margins least_current window
+
+    # device groups of the headroom rule; a tail counts only where the pair
+    # that it feeds carries at least 90% of its largest current
+    variable groups {
+        fold {mnfp mnfn mncp mncn}
+        mirror {mprp mpmp mprn mpmn}
+        cascode {mpop mpon}
+        tail {mn1s mn1c mn3s mn3c mp1s mp1c mp3s mp3c}
+    }
+    variable pair_of {
+        mn1s {mn1 mn2} mn1c {mn1 mn2} mn3s {mn3 mn4} mn3c {mn3 mn4}
+        mp1s {mp1 mp2} mp1c {mp1 mp2} mp3s {mp3 mp4} mp3c {mp3 mp4}
+    }
 }
 
 # Reads the gm bench's wrdata file: common mode, gm, common mode, output
@@ -80,6 +93,136 @@ proc gm::flatness {points reference} {
         output_spread [expr {$output_high - $output_low}]]
 }
 
+# Reads a wrdata file written with wr_vecnames and wr_singlescale: a header
+# of column names, then one row of numbers a point. Returns a dict of column
+# name to list of values.
+proc gm::read_table {path} {
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set names [lindex $lines 0]
+    if {[llength $names] < 2 || [string is double -strict [lindex $names 0]]} {
+        error "$path: no header of column names"
+    }
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[llength $line] != [llength $names]} {
+            error "$path:$number: expected [llength $names] columns, got '$line'"
+        }
+        foreach name $names value $line {
+            if {![string is double -strict $value]} {
+                error "$path:$number: '$value' is not a number"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    if {$number < 4} {
+        error "$path: fewer than three points"
+    }
+    return $columns
+}
+
+proc gm::column {table name} {
+    if {![dict exists $table $name]} {
+        error "no column $name"
+    }
+    return [dict get $table $name]
+}
+
+# least Vds minus Vdsat of each group, with its device and common mode
+proc gm::margins {table} {
+    variable groups
+    variable pair_of
+    set common [column $table v-sweep]
+    set result [dict create]
+    foreach {group devices} $groups {
+        set least Inf
+        set where {}
+        foreach device $devices {
+            set margin [column $table margin_$device]
+            set counted {}
+            if {[dict exists $pair_of $device]} {
+                set pair {}
+                foreach a [column $table current_[lindex [dict get $pair_of $device] 0]] \
+                        b [column $table current_[lindex [dict get $pair_of $device] 1]] {
+                    lappend pair [expr {$a + $b}]
+                }
+                set largest [tcl::mathfunc::max {*}$pair]
+                foreach current $pair {
+                    lappend counted [expr {$current >= 0.9 * $largest}]
+                }
+            } else {
+                set counted [lrepeat [llength $margin] 1]
+            }
+            foreach value $margin point $common use $counted {
+                if {$use && $value < $least} {
+                    set least $value
+                    set where [list $device $point]
+                }
+            }
+        }
+        if {$where eq {}} {
+            error "group $group has no counted point"
+        }
+        dict set result $group [list $least {*}$where]
+    }
+    return $result
+}
+
+# least of every current column over the full-drive tables, with its column
+# and common mode
+proc gm::least_current {tables prefix} {
+    set least Inf
+    set where {}
+    foreach table $tables {
+        set common [column $table v-sweep]
+        set found 0
+        foreach name [dict keys $table] {
+            if {![string match $prefix* $name]} {
+                continue
+            }
+            incr found
+            foreach value [dict get $table $name] point $common {
+                if {$value < $least} {
+                    set least $value
+                    set where [list $name $point]
+                }
+            }
+        }
+        if {$found == 0} {
+            error "no column starting with $prefix"
+        }
+    }
+    return [list $least {*}$where]
+}
+
+# common-mode window where the main pairs' tail sources and cascodes are
+# saturated: lowest point of the NMOS window, highest of the PMOS window
+proc gm::window {table} {
+    set common [column $table v-sweep]
+    set n_low {}
+    set p_high {}
+    foreach point $common source [column $table margin_mn1s] cascode [column $table margin_mn1c] {
+        if {$n_low eq {} && min($source, $cascode) >= 0} {
+            set n_low $point
+        }
+    }
+    foreach point $common source [column $table margin_mp1s] cascode [column $table margin_mp1c] {
+        if {min($source, $cascode) >= 0} {
+            set p_high $point
+        }
+    }
+    if {$n_low eq {} || $p_high eq {}} {
+        error "a main pair's tail is never saturated"
+    }
+    return [expr {$p_high - $n_low}]
+}
+
 if {[info exists argv0] && [file tail $argv0] eq "gm.tcl"} {
     # as a bench post, the run folder and supply come from the environment
     if {[llength $argv] == 2} {
@@ -96,4 +239,26 @@ if {[info exists argv0] && [file tail $argv0] eq "gm.tcl"} {
     puts "gm_dev_pct = [format %.3f [dict get $result deviation_pct]]"
     puts "gm_worst_cm_v = [format %.3f [dict get $result worst_at]]"
     puts "vocm_spread_mv = [format %.2f [expr {1e3 * [dict get $result output_spread]}]]"
+
+    # headroom of each device group and currents at full drive
+    set folder [file dirname $path]
+    set devices [gm::read_table [file join $folder gm_devices.txt]]
+    set least Inf
+    dict for {group entry} [gm::margins $devices] {
+        lassign $entry margin device common
+        puts "margin_${group}_v = [format %.4f $margin]"
+        puts "least $group margin at [string toupper $device], common mode [format %.2f $common] V"
+        if {$group ne "tail"} {
+            set least [expr {min($least, $margin)}]
+        }
+    }
+    puts "margin_summing_v = [format %.4f $least]"
+    puts "window_overlap_v = [format %.3f [gm::window $devices]]"
+    set drives [list [gm::read_table [file join $folder gm_drive_dc3.txt]] \
+        [gm::read_table [file join $folder gm_drive_dc4.txt]]]
+    foreach prefix {branch return} {
+        lassign [gm::least_current $drives $prefix] current name common
+        puts "${prefix}_min_ua = [format %.3f $current]"
+        puts "least $prefix current at full drive in $name, common mode [format %.2f $common] V"
+    }
 }

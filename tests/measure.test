@@ -179,8 +179,16 @@ test gm-negative-9 {a sign-swapped gm at the reference fails} -body {
 } -returnCodes error -match glob -result {*not positive*}
 
 test gm-command-10 {the command prints the bench figures} -body {
-    exec tclsh [file join $here .. measure gm.tcl] [file join $here cases gm_known.txt] 3.3
-} -result "gm_mid_us = 100.000\ngm_dev_pct = 10.000\ngm_worst_cm_v = 1.000\nvocm_spread_mv = 30.00"
+    exec tclsh [file join $here .. measure gm.tcl] [file join $here cases gm_command gm_sweep.txt] 3.3
+} -result [join {
+    "gm_mid_us = 100.000" "gm_dev_pct = 10.000" "gm_worst_cm_v = 1.000" "vocm_spread_mv = 30.00"
+    "margin_fold_v = 0.1500" "least fold margin at MNCN, common mode 2.80 V"
+    "margin_mirror_v = 0.1200" "least mirror margin at MPMP, common mode 0.20 V"
+    "margin_cascode_v = 0.3000" "least cascode margin at MPON, common mode 1.00 V"
+    "margin_tail_v = 0.1100" "least tail margin at MN1S, common mode 1.00 V"
+    "margin_summing_v = 0.1200" "window_overlap_v = 1.000"
+    "branch_min_ua = 3.400" "least branch current at full drive in branch_p, common mode 2.80 V"
+    "return_min_ua = 3.100" "least return current at full drive in return_p, common mode 2.00 V"} \n]
 
 test gm-command-11 {the command without a sweep fails} -body {
     set saved [array get ::env SIGNOFF_*]
@@ -189,5 +197,86 @@ test gm-command-11 {the command without a sweep fails} -body {
     foreach {name value} $saved { set ::env($name) $value }
     list $code [string match *usage* $message]
 } -result {1 1}
+
+# device table with every column at 0.5 V of margin and 5 uA, then changes
+proc device_table {changes} {
+    set columns [dict create v-sweep {0.2 1.0 2.0 2.8}]
+    foreach device {mnfp mnfn mncp mncn mprp mpmp mprn mpmn mpop mpon mn1s mn1c mn3s mn3c mp1s mp1c mp3s mp3c} {
+        dict set columns margin_$device {0.5 0.5 0.5 0.5}
+    }
+    foreach device {mn1 mn2 mn3 mn4 mp1 mp2 mp3 mp4} {
+        dict set columns current_$device {5 5 5 5}
+    }
+    foreach {name index value} $changes {
+        set values [dict get $columns $name]
+        lset values $index $value
+        dict set columns $name $values
+    }
+    return $columns
+}
+
+test gm-margins-12 {each group's least margin with its device and common mode} -body {
+    set result [gm::margins [device_table {margin_mnfn 2 0.21 margin_mpmn 0 0.13 margin_mpop 3 0.4 margin_mp3c 1 0.2}]]
+    list [dict get $result fold] [dict get $result mirror] [dict get $result cascode] [dict get $result tail]
+} -result {{0.21 mnfn 2.0} {0.13 mpmn 0.2} {0.4 mpop 2.8} {0.2 mp3c 1.0}}
+
+test gm-margins-order-13 {the smaller margin wins whichever device holds it} -body {
+    set first [gm::margins [device_table {margin_mnfp 1 0.2 margin_mncn 1 0.3}]]
+    set second [gm::margins [device_table {margin_mnfp 1 0.3 margin_mncn 1 0.2}]]
+    list [dict get $first fold] [dict get $second fold]
+} -result {{0.2 mnfp 1.0} {0.2 mncn 1.0}}
+
+test gm-margins-tail-14 {a tail counts only where its pair carries 90 percent} -body {
+    set table [device_table {current_mn3 0 4.4 current_mn4 0 4.4 margin_mn3s 0 -0.3
+        current_mn3 1 4.6 current_mn4 1 4.6 margin_mn3c 1 0.05}]
+    dict get [gm::margins $table] tail
+} -result {0.05 mn3c 1.0}
+
+test gm-margins-missing-15 {a missing device column fails} -body {
+    gm::margins [dict remove [device_table {}] margin_mpon]
+} -returnCodes error -result {no column margin_mpon}
+
+test gm-current-16 {least current over both drive tables, in either order} -body {
+    set one [dict create v-sweep {0.2 2.8} branch_p {5 3} branch_n {6 7} return_p {9 9}]
+    set two [dict create v-sweep {0.2 2.8} branch_p {4 8} branch_n {2.5 9} return_p {1 9}]
+    list [gm::least_current [list $one $two] branch] [gm::least_current [list $two $one] branch] \
+        [gm::least_current [list $one $two] return]
+} -result {{2.5 branch_n 0.2} {2.5 branch_n 0.2} {1 return_p 0.2}}
+
+test gm-current-missing-17 {a drive table without the columns fails} -body {
+    gm::least_current [list [dict create v-sweep {0.2 2.8} other {1 2}]] branch
+} -returnCodes error -result {no column starting with branch}
+
+test gm-window-18 {window between the NMOS pair's lowest and the PMOS pair's highest saturated point} -body {
+    gm::window [device_table {margin_mn1c 0 -0.1 margin_mp1s 3 -0.2 margin_mp1c 2 -0.01}]
+} -result 0.0
+
+test gm-window-never-19 {a tail that is never saturated fails} -body {
+    gm::window [device_table {margin_mn1s 0 -1 margin_mn1s 1 -1 margin_mn1s 2 -1 margin_mn1s 3 -1}]
+} -returnCodes error -result {a main pair's tail is never saturated}
+
+test gm-table-20 {a table is read by its header} -body {
+    set path [makeFile "v-sweep a b\n0.2 1 2\n1.0 3 4\n2.8 5 6" table_known.txt]
+    set table [gm::read_table $path]
+    list [dict get $table v-sweep] [dict get $table b]
+} -result {{0.2 1.0 2.8} {2 4 6}}
+
+test gm-table-garbled-21 {a word among the numbers fails} -body {
+    gm::read_table [makeFile "v-sweep a\n0.2 1\n1.0 nan-ish\n2.8 5" table_garbled.txt]
+} -returnCodes error -match glob -result {*'nan-ish' is not a number}
+
+test gm-table-header-22 {a table without its header fails} -body {
+    gm::read_table [makeFile "0.2 1\n1.0 2\n2.8 5\n3.0 6" table_headless.txt]
+} -returnCodes error -match glob -result {*no header of column names}
+
+test gm-table-short-23 {a short row fails} -body {
+    gm::read_table [makeFile "v-sweep a b\n0.2 1 2\n1.0 3\n2.8 5 6" table_short.txt]
+} -returnCodes error -match glob -result {*expected 3 columns*}
+
+test gm-command-devices-24 {the command fails without the device table} -body {
+    set folder [makeDirectory gm_no_devices]
+    file copy -force [file join $here cases gm_command gm_sweep.txt] $folder
+    catch {exec tclsh [file join $here .. measure gm.tcl] [file join $folder gm_sweep.txt] 3.3}
+} -result 1
 
 cleanupTests
