@@ -124,12 +124,12 @@ proc skew::figures {data} {
     set neighbour_error 0.0
     foreach errors [list $rising_errors $falling_errors] {
         set previous {}
-        foreach shift $errors {
-            set level_error [expr {max($level_error, abs($shift))}]
+        foreach value $errors {
+            set level_error [expr {max($level_error, abs($value))}]
             if {$previous ne ""} {
-                set neighbour_error [expr {max($neighbour_error, abs($shift - $previous))}]
+                set neighbour_error [expr {max($neighbour_error, abs($value - $previous))}]
             }
-            set previous $shift
+            set previous $value
         }
     }
     return [dict create \
