@@ -23,7 +23,7 @@ set sizes {
     MNCM    2.6  2     1
     RLP     0.5 52     4    RLN     0.5 52     4
     RDP     0.5 38.46  4    RDN     0.5 38.46  4
-    RSP     0.5 16     2    RSN     0.5 16     2
+    RSP     0.5 16     4    RSN     0.5 16     4
     Mtail   4    0.45  2
     Minp    3    0.5   2    Minn    3    0.5   2
     Mcrossn_n 2  0.45  2    Mcrossn_p 2  0.45  2
@@ -100,9 +100,13 @@ proc tap {kind x y1 y2} {
 }
 
 # a 0.5 um ring of substrate ties (its thick-oxide marker keeps TGO.f)
-proc ring {x1 y1 x2 y2} {
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.5}] $x1 [expr {$y2 - 0.5}] $x2 $y2 \
-            $x1 $y1 [expr {$x1 + 0.5}] $y2 [expr {$x2 - 0.5}] $y1 $x2 $y2] {
+# through the corners x y ... of a rectilinear outline
+proc ring {args} {
+    foreach {x1 y1} $args {x2 y2} [concat [lrange $args 2 end] [lrange $args 0 1]] {
+        set a [expr {min($x1, $x2) - 0.25}]
+        set b [expr {min($y1, $y2) - 0.25}]
+        set c [expr {max($x1, $x2) + 0.25}]
+        set d [expr {max($y1, $y2) + 0.25}]
         rect hvpsd $a $b $c $d
         rect m1 $a $b $c $d
         rect hvpsc [expr {$a + 0.07}] [expr {$b + 0.07}] [expr {$c - 0.07}] [expr {$d - 0.07}]
@@ -143,9 +147,11 @@ proc device {kind name w l x y down} {
 # reverse, and tracks are those of the channel above the row (the first
 # entry of a column is the channel below its first row). A group is
 # {centre bulk slots}: slots at a fixed pitch, -NAME flipped (source left),
-# .NAME a dummy of NAME's size on the bulk net, with ties at both ends. A
+# .NAME a dummy of NAME's size on the bulk net, NAME:k a resistor's segment
+# k (of a chain that starts at the top), with ties at both ends. A
 # track is pieces joined by |, each a net (net/lo or net/hi for the row
-# below or above only) and the x of the trunks it reaches.
+# below or above only, net/s a shield that no stub reaches) and the x of
+# the trunks it reaches (=x: only extended to x).
 proc column {cell spec base} {
     global size type nets
     set below [lindex $spec 0]
@@ -162,7 +168,7 @@ proc column {cell spec base} {
         set height 0
         foreach group $groups {
             foreach slot [lindex $group 2] {
-                set name [string trimleft $slot .-]
+                set name [lindex [split [string trimleft $slot .-] :] 0]
                 lassign $size($name) w l nf
                 set h [expr {$type($name) eq "r" ? double($l) / $nf + 0.86 : double($w) / $nf + 0.55}]
                 set height [expr {max($height, $h)}]
@@ -170,10 +176,10 @@ proc column {cell spec base} {
         }
         foreach group $groups {
             lassign $group centre bulk slots
-            set kind $type([string trimleft [lindex $slots 0] .-])
+            set kind $type([lindex [split [string trimleft [lindex $slots 0] .-] :] 0])
             set lmax 0
             foreach slot $slots {
-                lassign $size([string trimleft $slot .-]) w l nf
+                lassign $size([lindex [split [string trimleft $slot .-] :] 0]) w l nf
                 set lmax [expr {max($lmax, $kind eq "r" ? $w : $l)}]
             }
             set pitch [expr {$lmax + ($kind eq "r" ? 0.8 : 1.1)}]
@@ -181,13 +187,16 @@ proc column {cell spec base} {
             set wmax [expr {$height - 0.55}]
             set i 0
             foreach slot $slots {
-                set name [string trimleft $slot .-]
+                lassign [split [string trimleft $slot .-] :] name segment
                 lassign $size($name) w l nf
                 set x [expr {$centre + ($i - ($count - 1) / 2.0) * $pitch}]
                 incr i
                 set dummy [string match .* $slot]
                 if {$kind eq "r"} {
                     set seg [expr {$dummy ? 0 : [incr ::drawn($name)] - 1}]
+                    if {$segment ne ""} {
+                        set seg $segment
+                    }
                     set lseg [expr {double($l) / $nf}]
                     device r ${name}_$i $w $lseg [expr {$x - $w / 2.0}] $y 0
                     lappend ::resistors [list [expr {$x - $w / 2.0}] $y [expr {$x + $w / 2.0}] [expr {$y + $lseg + 0.86}]]
@@ -423,10 +432,12 @@ set A {
 }
 
 # Column B (x xb): the fold sinks in three rows whose halves balance
-# (rows shifted by half a pitch so that no two stubs meet) with the
-# common-mode diode in the middle, the fold cascodes, the resistors
-# (segments of each pair in ABBA order, a dummy at each end) and the
-# mirrors with the output cascodes.
+# (rows shifted so that no two stubs meet) with the common-mode diode in the
+# middle, the fold cascodes, the resistors and the mirrors with the output
+# cascodes. The resistors are mirror images about the centre: each pair's
+# segments are nested around it in ABBA order, a dummy at each end. Where
+# the two halves of a pair share a channel, their tracks stand in mirrored
+# order between like neighbours.
 set B {
     {{avss XB-15.6 XB+15.6} {vbnf XB-14.8} {load_cm XB}}
     {0 u {{XB+0.8 avss {.MNFP MNFP MNFN MNFP MNCM -MNFN -MNFP -MNFN .MNFN}}}
@@ -438,20 +449,23 @@ set B {
         {{avss/lo XB-15.6 XB+15.6} {deg_p XB-7.6} {deg_n XB+7.6} {low_p XB-6} {low_n XB+6}
          {return_p XB-9.2} {return_n XB+9.2} {avss/hi XB-15.6 XB+15.6}}}
     {0 d {{XB-0.7 avss {.MNCP MNCP MNCN MNCP MNCN MNCP -MNCN -MNCP -MNCN -MNCP -MNCN .MNCN}}}
-        {{vbnfc XB-14} {avss XB-15.6 XB+15.6} {RSP_1 | RDP_1 | RDP_3 | RLP_1 | RLP_3}
-         {RSN_1 | RDN_1 | RDN_3 | RLN_1 | RLN_3}}}
-    {0 u {{XB+0.5 avss {.RSP RSP RSN RSN RSP RDP RDN RDN RDP RDP RDN RDN RDP RLP RLN RLN RLP RLP RLN RLN RLP .RLN}}}
-        {{avss XB-15.6 XB+15.6} {deg_p XB-7.6} {deg_n XB+7.6} {drain_p XB+4} {drain_n XB-4} {RDP_2 | RLP_2}
-         {RDN_2 | RLN_2} {load_cm XB} {outp XB-8.4} {outn XB+8.4} {fold_p} {fold_n}
-         {return_p XB-9.2} {return_n XB+9.2} {avdd XB-16.4 XB+16.4}}}
+        {{avss/lo XB-15.6 XB+15.6} {vbnfc XB-14} {RSP_3} {RSN_3} {RSP_1} {RSN_1} {RLP_3} {RLN_3}
+         {RLP_1} {RLN_1} {RDP_1 | RDN_1} {RDP_3 | RDN_3} {avss/hi XB-15.6 XB+15.6}}}
+    {0 u {{XB avss {.RSP RSP:3 RSN:2 RSN:1 RSP:0 RLP:3 RLN:2 RLN:1 RLP:0
+                    RDP:0 RDN:3 RDN:2 RDP:1 RDN:1 RDP:2 RDP:3 RDN:0
+                    RLN:0 RLP:1 RLP:2 RLN:3 RSN:0 RSP:1 RSP:2 RSN:3 .RSN}}}
+        {{deg_p XB-7.6} {drain_p XB+4} {RDP_2} {RSN_2 | RLN_2 | RLP_2 | RSP_2} {load_cm XB} {RDN_2}
+         {drain_n XB-4} {deg_n XB+7.6} {avss/lo XB-15.6 XB+15.6} {outp XB-8.4} {fold_p} {fold_n}
+         {outn XB+8.4} {avdd/hi XB-16.4 XB+16.4} {return_p XB-9.2} {return_n XB+9.2}}}
     {1.0 d {{XB avdd {.MPRP MPRP MPMP MPRN MPMN MPOP -MPON -MPMP -MPRP -MPMN -MPRN .MPRN}}}
-        {{return_p XB-9.2} {return_n XB+9.2} {vbpf XB+14.8} {avdd XB-16.4 XB+16.4}}}
+        {{return_p XB-9.2} {return_n XB+9.2} {vbpf XB-14.8 XB+14.8} {avdd XB-16.4 XB+16.4}}}
 }
 # XB+d is the column's centre plus d
 set B [subst [regsub -all {XB([-+][0-9.]+)?} $B {[expr {$xb\1}]}]]
 
 start remtap_preamp
 set topa [column remtap_preamp $A 1.7]
+set aright [snap [expr {[lindex $extent 1] + 1.2}]]
 set topb [column remtap_preamp $B 1.7]
 check_fingers {MN1 MN2 MN3 MN4 MN5 MN6 MN1C MN3C MN5C MN1S MN3S MN5S MP1 MP2 MP3 MP4 MP5 MP6
     MP1C MP3C MP5C MP1S MP3S MP5S MNFP MNFN MNCP MNCN MPRP MPRN MPMP MPMN MPOP MPON MNCM
@@ -459,7 +473,11 @@ check_fingers {MN1 MN2 MN3 MN4 MN5 MN6 MN1C MN3C MN5C MN1S MN3S MN5S MP1 MP2 MP3
 set ptop [snap [expr {max($topa, $topb) + 1.2}]]
 set pleft [snap [expr {[lindex $extent 0] - 1.2}]]
 set pright [snap [expr {[lindex $extent 1] + 1.2}]]
-ring $pleft 0 $pright $ptop
+# the ring steps down over column B, where the latch stands
+set pstep [snap [expr {$topb + 1.2}]]
+ring [expr {$pleft + 0.25}] 0.25 [expr {$pright - 0.25}] 0.25 [expr {$pright - 0.25}] [expr {$pstep - 0.25}] \
+    [expr {$aright - 0.25}] [expr {$pstep - 0.25}] [expr {$aright - 0.25}] [expr {$ptop - 0.25}] \
+    [expr {$pleft + 0.25}] [expr {$ptop - 0.25}]
 foreach x {-19.6 19.6} {
     tie avss $x 0.25
 }
@@ -479,13 +497,11 @@ set vin [lindex [lsort -real $trunk(inp,-9.2)] 2]
 set vtap [lindex [lsort -real $trunk(inn,9.2)] 2]
 set top [expr {$ptop - 0.3}]
 set preamp_ports [list avdd 20.4 $top m4 avss -19.6 0.3 m4 inp -23 $vin m3 inn -23 $vtap m3 \
-    outp [expr {$xb - 8.4}] [lindex $trunk(outp,[expr {$xb - 8.4}]) 0] m4 \
-    outn [expr {$xb + 8.4}] [lindex $trunk(outn,[expr {$xb + 8.4}]) 0] m4 vbn -18.8 0.3 m4 \
+    outp [expr {$xb - 8.4}] [expr {$pstep - 0.25}] m4 outn [expr {$xb + 8.4}] [expr {$pstep - 0.25}] m4 \
+    vbn -18.8 0.3 m4 \
     vbnc -18 0.3 m4 vbp 18.8 $top m4 vbpc 18 $top m4 vbnf [expr {$xb - 14.8}] 0.3 m4 \
-    vbnfc [expr {$xb - 14}] 0.3 m4 vbpf [expr {$xb + 14.8}] $top m4]
+    vbnfc [expr {$xb - 14}] 0.3 m4 vbpf [expr {$xb + 14.8}] 0.3 m4]
 ports $preamp_ports
-set youtp [lindex $trunk(outp,[expr {$xb - 8.4}]) 0]
-set youtn [lindex $trunk(outn,[expr {$xb + 8.4}]) 0]
 trunks remtap_preamp
 # Magic writes no EXTBlock over rppd: one box in um as a mask hint
 set r [lindex $resistors 0]
@@ -498,22 +514,27 @@ property MASKHINTS_EXTBLOCK [join [lmap v [list [expr {[lindex $r 0] - 0.3}] [ex
 
 # ----------------------------------------------------------------- latch
 # The StrongARM in the analog ring: the tail and the NAND's NMOS, the input
-# and cross-coupled NMOS quads (the upper row shifted half a pitch), the
-# resets and cross-coupled PMOS, the NAND's PMOS. The down-shift inverter
-# sits above, in a ring of its own on dvss over digisub.
+# and cross-coupled NMOS quads, the resets and the cross-coupled PMOS quad,
+# the NAND's PMOS. In every channel the two halves of a pair stand in
+# mirrored order, the rows below and above in groups apart, between like
+# neighbours. The down-shift inverter sits above, in a ring of its own on
+# dvss over digisub.
 set L {
-    {{avss -10 10} {clka -9.2} {outp -7.6} {outn 7.6} {decp -6.8} {decn 6.8}}
+    {{avss/s -10 10} {outp -7.6} {decp -6.8} {clka -9.2 9.2} {decn 6.8} {outn 7.6} {avss -10 10}}
     {0 u {{0 avss {.Mtail Mnandp_bottom Mnandp_top Mtail -Mtail -Mnandn_top -Mnandn_bottom .Mtail}}}
-        {{avss/lo -10 10} {stackp | stackn} {decp -6.8} {decn 6.8} {tail 0} {xn -2.4} {xp 2.4}
-         {outn 7.6} {outp -7.6} {avss/hi -10 10}}}
+        {{avss/lo -10 10} {decp -6.8} {stackp} {tail/lo 0} {stackn} {decn 6.8} {avss/s -10 10}
+         {outn 7.6} {xn -2.4} {tail/hi 0} {xp 2.4} {outp -7.6} {avss/hi -10 10}}}
     {0 d {{0 avss {.Minp Mcrossn_n Minp -Minn -Mcrossn_p .Minn}}}
-        {{avss -10 10} {outp -7.6} {inp -8.4} {inn 8.4} {outn 7.6}}}
-    {0 u {{0.8 avss {.Mcrossn_p Mcrossn_p Minn -Minp -Mcrossn_n .Mcrossn_n}}}
-        {{avss -10 10} {tail 0} {xn -2.4} {xp 2.4} {outn 7.6} {outp -7.6} {avdd -10.8 10.8}}}
+        {{avss/lo -10 10} {outp/lo -7.6} {inp/lo -8.4} {inn/lo 8.4} {outn/lo 7.6} {avss/s -10 10}
+         {outn/hi 7.6} {inn/hi 8.4} {inp/hi -8.4} {outp/hi -7.6} {avss/hi -10 10}}}
+    {0 u {{0 avss {.Mcrossn_p Mcrossn_p Minn -Minp -Mcrossn_n .Mcrossn_n}}}
+        {{avss -10 10} {outp/lo -7.6} {xp/lo 2.4} {tail 0} {xn/lo -2.4} {outn/lo 7.6} {avdd/s -10.8 10.8}
+         {xn/hi -2.4} {outn/hi 7.6} {outp/hi -7.6} {xp/hi 2.4} {avdd -10.8 10.8}}}
     {1.5 d {{0 avdd {.Mresetx_n Mresetx_n Mresetout_n Mcrossp_n -Mcrossp_p -Mresetout_p -Mresetx_p .Mresetx_p}}}
-        {{avdd -10.8 10.8} {clka -9.2} {outp -7.6} {outn 7.6} {decp -6.8} {decn 6.8}}}
-    {0 u {{0.75 avdd {.Mnandp_a Mnandp_a Mnandp_b Mcrossp_p -Mcrossp_n -Mnandn_b -Mnandn_a .Mnandn_a}}}
-        {{avdd -10.8 10.8} {outp -7.6} {outn 7.6} {decp -6.8} {decn 6.8}}}
+        {{avdd/lo -10.8 10.8} {outp/lo -7.6} {clka -9.2 9.2} {outn/lo 7.6} {avdd/s -10.8 10.8}
+         {outn/hi 7.6} {decn 6.8} {decp -6.8} {outp/hi -7.6} {avdd/hi -10.8 10.8}}}
+    {0 u {{0 avdd {.Mnandp_a Mnandp_a Mnandp_b Mcrossp_p -Mcrossp_n -Mnandn_b -Mnandn_a .Mnandn_a}}}
+        {{avdd -10.8 10.8} {decp -6.8} {outp -7.6} {outn 7.6} {decn 6.8}}}
 }
 set D {
     {{decn 6.8}}
@@ -524,7 +545,8 @@ start remtap_latch
 set ltop [snap [expr {[column remtap_latch $L 1.7] + 1.2}]]
 set lleft [snap [expr {[lindex $extent 0] - 1.2}]]
 set lright [snap [expr {[lindex $extent 1] + 1.2}]]
-ring $lleft 0 $lright $ltop
+ring [expr {$lleft + 0.25}] 0.25 [expr {$lright - 0.25}] 0.25 [expr {$lright - 0.25}] [expr {$ltop - 0.25}] \
+    [expr {$lleft + 0.25}] [expr {$ltop - 0.25}]
 foreach x {-10 10} {
     tie avss $x 0.25
 }
@@ -533,19 +555,21 @@ set dbase [expr {$ltop + 2.0}]
 set dtop [snap [expr {[column remtap_latch $D [expr {$dbase + 1.7}]] + 1.2}]]
 set dleft [snap [expr {[lindex $extent 0] - 1.2}]]
 set dright [snap [expr {[lindex $extent 1] + 1.2}]]
-ring $dleft $dbase $dright $dtop
+ring [expr {$dleft + 0.25}] [expr {$dbase + 0.25}] [expr {$dright - 0.25}] [expr {$dbase + 0.25}] \
+    [expr {$dright - 0.25}] [expr {$dtop - 0.25}] [expr {$dleft + 0.25}] [expr {$dtop - 0.25}]
 rect digisub [expr {$dleft - 0.5}] [expr {$dbase - 0.5}] [expr {$dright + 0.5}] [expr {$dtop + 0.5}]
 tie dvss -2 [expr {$dtop - 0.25}]
 check_fingers {Mtail Minp Minn Mcrossn_n Mcrossn_p Mcrossp_n Mcrossp_p Mresetout_n Mresetout_p
     Mresetx_n Mresetx_p Mnandp_a Mnandp_b Mnandp_top Mnandp_bottom Mnandn_a Mnandn_b
     Mnandn_top Mnandn_bottom Mshiftp Mshiftn}
-# the latch sits right of the preamp, its inputs level with the outputs
-set xl [snap [expr {$pright - $lleft + 2.0}]]
-set yl [snap [expr {$youtp - [lindex [lsort -real $trunk(inp,-8.4)] 0]}]]
+# The latch stands over column B, its ring 0.6 um above the preamp's, and
+# its inputs continue the outputs' trunks straight up.
+set xl $xb
+set yl [snap [expr {$pstep + 0.6}]]
 set yclk [tcl::mathfunc::max {*}$trunk(clka,-9.2)]
 ports [list avdd 10.8 [tcl::mathfunc::max {*}$trunk(avdd,10.8)] m4 avss -10 0.3 m4 \
     dvdd 2 [expr {$dtop - 0.3}] m4 dvss -2 [expr {$dtop - 0.3}] m4 clka -9.2 $yclk m4 \
-    inp -8.4 [expr {$youtp - $yl}] m4 inn 8.4 [expr {$youtn - $yl}] m4 q 0 [expr {$dtop - 0.3}] m4]
+    inp -8.4 0.25 m4 inn 8.4 0.25 m4 q 0 [expr {$dtop - 0.3}] m4]
 trunks remtap_latch
 
 # ------------------------------------------------------------------ unit
@@ -556,34 +580,33 @@ identify xpreamp
 getcell remtap_latch child 0 0 parent $xl $yl
 identify xlatch
 set utop [expr {max($ptop, $yl + $dtop)}]
-link outp $youtp [expr {$xb - 8.4}] [expr {$xl - 8.4}]
-link outn $youtn [expr {$xb + 8.4}] [expr {$xl + 8.4}]
+foreach x {-8.4 8.4} net {outp outn} {
+    rect m4 [expr {$xl + $x - 0.15}] [expr {$pstep - 0.4}] [expr {$xl + $x + 0.15}] [expr {$yl + 0.4}]
+}
+# the two rings joined on metal1
+foreach x {-6 0 6} {
+    rect m1 [expr {$xl + $x - 0.25}] [expr {$pstep - 0.5}] [expr {$xl + $x + 0.25}] [expr {$yl + 0.5}]
+}
 # the clock comes in on metal5 from the top edge through one via
 rect m5 [expr {$xl - 9.35}] [expr {$yl + $yclk - 0.15}] [expr {$xl - 9.05}] $utop
 rect via4 [expr {$xl - 9.3}] [expr {$yl + $yclk - 0.1}] [expr {$xl - 9.1}] [expr {$yl + $yclk + 0.1}]
-# the supplies of the two cells joined on metal5 at the latch's lowest
-# avdd track and its avss ring
+# avdd of the two cells joined on metal5 at the latch's lowest avdd track
 set px [expr {$xb + 16.4}]
-set lx [expr {$xl - 10.8}]
+set lx [expr {$xl + 10.8}]
 set trunk(avdd,$px) $span(remtap_preamp,avdd,$px)
 set y [expr {$yl + [lindex $span(remtap_latch,avdd,10.8) 0]}]
 set trunk(avdd,$lx) [list $y $y]
 link avdd $y $px $lx
-set px [expr {$xb + 15.6}]
-set lx [expr {$xl - 10}]
-set trunk(avss,$px) $span(remtap_preamp,avss,$px)
-set y [expr {$yl + [lindex $span(remtap_latch,avss,-10) 1]}]
-set trunk(avss,$lx) [list $y $y]
-link avss $y $px $lx
 trunks remtap_comparator
 set number 1
 foreach {port layer x y} [list avdd m4 20.4 [expr {$ptop - 0.3}] avss m4 -19.6 0.3 \
         dvdd m4 [expr {$xl + 2}] [expr {$yl + $dtop - 0.3}] dvss m4 [expr {$xl - 2}] [expr {$yl + $dtop - 0.3}] \
         vin m3 -23 $vin tap m3 -23 $vtap clka m5 [expr {$xl - 9.2}] [expr {$utop - 0.3}] \
         vbn m4 -18.8 0.3 vbnc m4 -18 0.3 vbp m4 18.8 [expr {$ptop - 0.3}] vbpc m4 18 [expr {$ptop - 0.3}] \
-        vbnf m4 [expr {$xb - 14.8}] 0.3 vbnfc m4 [expr {$xb - 14}] 0.3 vbpf m4 [expr {$xb + 14.8}] [expr {$ptop - 0.3}] \
+        vbnf m4 [expr {$xb - 14.8}] 0.3 vbnfc m4 [expr {$xb - 14}] 0.3 vbpf m4 [expr {$xb + 14.8}] 0.3 \
         q m4 $xl [expr {$yl + $dtop - 0.3}]] {
-    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    lassign [expr {$layer eq "m3" ? {0.3 0.15} : {0.15 0.3}}] dx dy
+    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
     box values [snap $x] [snap $y] [snap $x] [snap $y]
     label $port c $layer
     select area label
@@ -595,4 +618,5 @@ foreach {port layer x y} [list avdd m4 20.4 [expr {$ptop - 0.3}] avss m4 -19.6 0
 # pSD off the rppd
 writeall force
 gds write remtap_comparator.gds
+puts "DIM ptop=$ptop topa=$topa topb=$topb pleft=$pleft pright=$pright ltop=$ltop lleft=$lleft lright=$lright dtop=$dtop dbase=$dbase yl=$yl xl=$xl"
 quit -noprompt
