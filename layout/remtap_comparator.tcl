@@ -284,7 +284,7 @@ proc column {cell spec base} {
             incr t
             foreach piece [split $track |] {
                 set xs [lassign $piece key]
-                lassign [split $key /] net side
+                regexp {^([^/+:]+)(?:\+([0-9]+))?(?::([0-9]+))?(?:/(.*))?$} $key - net up down side
                 set reach [string map {= {}} $xs]
                 foreach term $terminals {
                     lassign $term tnet x ty0 tc row
@@ -292,10 +292,19 @@ proc column {cell spec base} {
                     set from [expr {$row == $c ? "hi" : "lo"}]
                     if {$side ne "" && $side ne $from} continue
                     lappend reach $x
-                    rect m2 [expr {$x - 0.1}] [expr {min($ty0, $ty - 0.15)}] \
-                        [expr {$x + 0.1}] [expr {max($ty0, $ty + 0.15)}]
+                    # net+k: stubs from below run on k tracks past their
+                    # own, net:k those from above, as long as their partner's
+                    if {$from eq "lo"} {
+                        set y1 $ty0
+                        set y2 [expr {$ty + ($up eq "" ? 0 : $up * 0.6)}]
+                    } else {
+                        set y1 [expr {$ty - ($down eq "" ? 0 : $down * 0.6)}]
+                        set y2 $ty0
+                    }
+                    rect m2 [expr {$x - 0.1}] [expr {$from eq "lo" ? $y1 : $y1 - 0.15}] \
+                        [expr {$x + 0.1}] [expr {$from eq "lo" ? $y2 + 0.15 : $y2}]
                     rect via2 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
-                    lappend stubs [list $net $x [expr {min($ty0, $ty)}] [expr {max($ty0, $ty)}] $c]
+                    lappend stubs [list $net $x [expr {min($y1, $ty)}] [expr {max($y2, $ty)}] $c]
                     dict set ::done $term 1
                 }
                 if {$reach eq {}} {
@@ -350,6 +359,14 @@ proc trunks {cell} {
         set ::span($cell,$key) [list $y1 $y2]
     }
     array unset ::trunk
+}
+
+# two trunks of a pair, each run over the heights of both
+proc pair {a b} {
+    set all [concat $::trunk($a) $::trunk($b)]
+    foreach key [list $a $b] {
+        lappend ::trunk($key) [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]
+    }
 }
 
 # metal5 joining two trunks at height y
@@ -447,7 +464,7 @@ set B {
         {{avss/lo XB-15.6 XB+15.6} {vbnf XB-14.8} {avss/hi XB-15.6 XB+15.6}}}
     {0 u {{XB+0.8 avss {.MNFP MNFP MNFN MNFN .MNFP -MNFP -MNFP -MNFN .MNFN}}}
         {{avss/lo XB-15.6 XB+15.6} {deg_p XB-7.6} {deg_n XB+7.6} {low_p XB-6} {low_n XB+6}
-         {return_p XB-9.2} {return_n XB+9.2} {avss/hi XB-15.6 XB+15.6}}}
+         {return_p XB-10} {return_n XB+10} {avss/hi XB-15.6 XB+15.6}}}
     {0 d {{XB-0.7 avss {.MNCP MNCP MNCN MNCP MNCN MNCP -MNCN -MNCP -MNCN -MNCP -MNCN .MNCN}}}
         {{avss/lo XB-15.6 XB+15.6} {vbnfc XB-14} {RSP_3} {RSN_3} {RSP_1} {RSN_1} {RLP_3} {RLN_3}
          {RLP_1} {RLN_1} {RDP_1 | RDN_1} {RDP_3 | RDN_3} {avss/hi XB-15.6 XB+15.6}}}
@@ -455,10 +472,10 @@ set B {
                     RDP:0 RDN:3 RDN:2 RDP:1 RDN:1 RDP:2 RDP:3 RDN:0
                     RLN:0 RLP:1 RLP:2 RLN:3 RSN:0 RSP:1 RSP:2 RSN:3 .RSN}}}
         {{deg_p XB-7.6} {drain_p XB+4} {RDP_2} {RSN_2 | RLN_2 | RLP_2 | RSP_2} {load_cm XB} {RDN_2}
-         {drain_n XB-4} {deg_n XB+7.6} {avss/lo XB-15.6 XB+15.6} {outp XB-8.4} {fold_p} {fold_n}
-         {outn XB+8.4} {avdd/hi XB-16.4 XB+16.4} {return_p XB-9.2} {return_n XB+9.2}}}
+         {drain_n XB-4} {deg_n XB+7.6} {avss/lo XB-15.6 XB+15.6} {fold_p+3} {outp+1 XB-8.4} {outn:1 XB+8.4}
+         {fold_n:3} {avdd/hi XB-16.4 XB+16.4} {return_p XB-10} {return_n XB+10}}}
     {1.0 d {{XB avdd {.MPRP MPRP MPMP MPRN MPMN MPOP -MPON -MPMP -MPRP -MPMN -MPRN .MPRN}}}
-        {{return_p XB-9.2} {return_n XB+9.2} {vbpf XB-14.8 XB+14.8} {avdd XB-16.4 XB+16.4}}}
+        {{return_p XB-10} {return_n XB+10} {vbpf XB-14.8 XB+14.8} {avdd XB-16.4 XB+16.4}}}
 }
 # XB+d is the column's centre plus d
 set B [subst [regsub -all {XB([-+][0-9.]+)?} $B {[expr {$xb\1}]}]]
@@ -502,6 +519,7 @@ set preamp_ports [list avdd 20.4 $top m4 avss -19.6 0.3 m4 inp -23 $vin m3 inn -
     vbnc -18 0.3 m4 vbp 18.8 $top m4 vbpc 18 $top m4 vbnf [expr {$xb - 14.8}] 0.3 m4 \
     vbnfc [expr {$xb - 14}] 0.3 m4 vbpf [expr {$xb + 14.8}] 0.3 m4]
 ports $preamp_ports
+pair outp,[expr {$xb - 8.4}] outn,[expr {$xb + 8.4}]
 trunks remtap_preamp
 # Magic writes no EXTBlock over rppd: one box in um as a mask hint
 set r [lindex $resistors 0]
@@ -520,21 +538,21 @@ property MASKHINTS_EXTBLOCK [join [lmap v [list [expr {[lindex $r 0] - 0.3}] [ex
 # neighbours. The down-shift inverter sits above, in a ring of its own on
 # dvss over digisub.
 set L {
-    {{avss/s -10 10} {outp -7.6} {decp -6.8} {clka -9.2 9.2} {decn 6.8} {outn 7.6} {avss -10 10}}
+    {{avss/s -10 10} {outp -7.6} {decp -6.8} {clka -9.2 9.2} {decn:2 6.8} {outn:4 7.6} {avss -10 10}}
     {0 u {{0 avss {.Mtail Mnandp_bottom Mnandp_top Mtail -Mtail -Mnandn_top -Mnandn_bottom .Mtail}}}
         {{avss/lo -10 10} {decp -6.8} {stackp} {tail/lo 0} {stackn} {decn 6.8} {avss/s -10 10}
-         {outn 7.6} {xn -2.4} {tail/hi 0} {xp 2.4} {outp -7.6} {avss/hi -10 10}}}
+         {outn 7.6} {xn -2.4} {tail/hi 0} {xp:2 2.4} {outp:4 -7.6} {avss/hi -10 10}}}
     {0 d {{0 avss {.Minp Mcrossn_n Minp -Minn -Mcrossn_p .Minn}}}
-        {{avss/lo -10 10} {outp/lo -7.6} {inp/lo -8.4} {inn/lo 8.4} {outn/lo 7.6} {avss/s -10 10}
-         {outn/hi 7.6} {inn/hi 8.4} {inp/hi -8.4} {outp/hi -7.6} {avss/hi -10 10}}}
+        {{avss/lo -10 10} {outp+3/lo -7.6} {inp+1/lo -8.4} {inn/lo 8.4} {outn/lo 7.6} {avss/s -10 10}
+         {outn/hi 7.6} {inn/hi 8.4} {inp:1/hi -8.4} {outp:3/hi -7.6} {avss/hi -10 10}}}
     {0 u {{0 avss {.Mcrossn_p Mcrossn_p Minn -Minp -Mcrossn_n .Mcrossn_n}}}
-        {{avss -10 10} {outp/lo -7.6} {xp/lo 2.4} {tail 0} {xn/lo -2.4} {outn/lo 7.6} {avdd/s -10.8 10.8}
-         {xn/hi -2.4} {outn/hi 7.6} {outp/hi -7.6} {xp/hi 2.4} {avdd -10.8 10.8}}}
+        {{avss -10 10} {outp+4/lo -7.6} {xp+2/lo 2.4} {tail 0} {xn/lo -2.4} {outn/lo 7.6} {avdd/s -10.8 10.8}
+         {xn/hi -2.4} {outn/hi 7.6} {outp:1/hi -7.6} {xp:3/hi 2.4} {avdd -10.8 10.8}}}
     {1.5 d {{0 avdd {.Mresetx_n Mresetx_n Mresetout_n Mcrossp_n -Mcrossp_p -Mresetout_p -Mresetx_p .Mresetx_p}}}
-        {{avdd/lo -10.8 10.8} {outp/lo -7.6} {clka -9.2 9.2} {outn/lo 7.6} {avdd/s -10.8 10.8}
-         {outn/hi 7.6} {decn 6.8} {decp -6.8} {outp/hi -7.6} {avdd/hi -10.8 10.8}}}
+        {{avdd/lo -10.8 10.8} {outp+2/lo -7.6} {clka -9.2 9.2} {outn/lo 7.6} {avdd/s -10.8 10.8}
+         {outn/hi 7.6} {decn 6.8} {decp:1 -6.8} {outp:3/hi -7.6} {avdd/hi -10.8 10.8}}}
     {0 u {{0 avdd {.Mnandp_a Mnandp_a Mnandp_b Mcrossp_p -Mcrossp_n -Mnandn_b -Mnandn_a .Mnandn_a}}}
-        {{avdd -10.8 10.8} {decp -6.8} {outp -7.6} {outn 7.6} {decn 6.8}}}
+        {{avdd -10.8 10.8} {decp+3 -6.8} {outp+1 -7.6} {outn 7.6} {decn 6.8}}}
 }
 set D {
     {{decn 6.8}}
@@ -570,6 +588,9 @@ set yclk [tcl::mathfunc::max {*}$trunk(clka,-9.2)]
 ports [list avdd 10.8 [tcl::mathfunc::max {*}$trunk(avdd,10.8)] m4 avss -10 0.3 m4 \
     dvdd 2 [expr {$dtop - 0.3}] m4 dvss -2 [expr {$dtop - 0.3}] m4 clka -9.2 $yclk m4 \
     inp -8.4 0.25 m4 inn 8.4 0.25 m4 q 0 [expr {$dtop - 0.3}] m4]
+pair outp,-7.6 outn,7.6
+pair xn,-2.4 xp,2.4
+pair inp,-8.4 inn,8.4
 trunks remtap_latch
 
 # ------------------------------------------------------------------ unit
@@ -618,5 +639,4 @@ foreach {port layer x y} [list avdd m4 20.4 [expr {$ptop - 0.3}] avss m4 -19.6 0
 # pSD off the rppd
 writeall force
 gds write remtap_comparator.gds
-puts "DIM ptop=$ptop topa=$topa topb=$topb pleft=$pleft pright=$pright ltop=$ltop lleft=$lleft lright=$lright dtop=$dtop dbase=$dbase yl=$yl xl=$xl"
 quit -noprompt
