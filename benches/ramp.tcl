@@ -17,12 +17,10 @@ set warmup 3
 set period [expr {1e-6 / $rate}]
 set step_volts [expr {($last - $first) / $steps}]
 
-# The ramp runs as two overlapping pieces in parallel to halve its wall time.
-# Four pieces for each of five ramps put about
-# 20 ngspice runs on 8 cores beside the other benches, and the contention made
-# each ramp cost half as much CPU again. Each piece after the first starts
-# four steps early, so that its first recorded decision follows a small step
-# as on the whole ramp.
+# Run the ramp as two overlapping pieces, because more pieces beside the other
+# benches contend for the cores and cost more CPU. Each piece after the first
+# starts four steps early, so that its first recorded decision follows a small
+# step as on the whole ramp.
 set pieces 2
 set lead 4
 

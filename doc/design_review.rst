@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it,
-working concrete cases by hand. A second review of the plan added four more
-cases. Each row gives the failing case, its severity, the fix or the reason
-for none, and the test or run that covers it.
+The plan was reviewed before design work against concrete cases, and a
+second review of the plan added four more. Each row gives the failing case,
+its severity, the fix or the reason for none, and the test or run that covers
+it.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +38,8 @@ for none, and the test or run that covers it.
      - serious
      - The outputs are joined by a 0 V source that reads the differential
        current, the common mode is free and the latch is attached.
-     - gm bench. The planted case with unbalanced folding currents is not
-       built yet and is listed as open.
+     - gm bench, and the planted fault starved_fold, which undersizes one
+       fold sink.
    * - 4
      - The delay bench timed one polarity around a trip point known to
        1 mV.
