@@ -119,7 +119,10 @@ proc bench::code_at {record when} {
 
 # The model's parameters come from the sampling-skew deck itself, run at the
 # bench's own corner and sample on the whole flash: each unit's static level
-# from the DC sweep and its rising and falling delays from the sine.
+# from the DC sweep and its rising and falling delays from the sine. The
+# static level is the preamp's alone. A trip search of the fifteen units costs
+# several CPU-minutes a run, more than the model's runs in CI allow, so the
+# latch's own offset is left out, and the offset bench prints its share.
 proc bench::parameter_deck {root header netlist} {
     set lines [split [read_file [file join $root benches skew.sp]] \n]
     set body [join [lrange $lines 1 end] \n]

@@ -43,10 +43,10 @@ xMNFN xpre.low_n vbnf xpre.deg_n ncopy w=22.5u l=2u ng=9
 xMNCP xpre.return_p vbnfc xpre.low_p ncopy w=12u l=0.5u ng=5
 xMNCN xpre.return_n vbnfc xpre.low_n ncopy w=12u l=0.5u ng=5
 * mirrors
-xMPRP xpre.return_p xpre.return_p avdd avdd pcopy w=3.75u l=0.8u ng=2
-xMPMP xpre.fold_p xpre.return_p avdd avdd pcopy w=4u l=0.8u ng=2
-xMPRN xpre.return_n xpre.return_n avdd avdd pcopy w=3.75u l=0.8u ng=2
-xMPMN xpre.fold_n xpre.return_n avdd avdd pcopy w=4u l=0.8u ng=2
+xMPRP xpre.return_p xpre.return_p avdd avdd pcopy w=1.9u l=0.6u ng=2
+xMPMP xpre.fold_p xpre.return_p avdd avdd pcopy w=2u l=0.6u ng=2
+xMPRN xpre.return_n xpre.return_n avdd avdd pcopy w=1.9u l=0.6u ng=2
+xMPMN xpre.fold_n xpre.return_n avdd avdd pcopy w=2u l=0.6u ng=2
 * output cascodes
 xMPOP outp vbpf xpre.fold_p avdd pcopy w=4u l=0.4u ng=1
 xMPON outn vbpf xpre.fold_n avdd pcopy w=4u l=0.4u ng=1

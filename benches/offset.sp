@@ -82,5 +82,27 @@ let offset_low_mv = trip[0]
 let offset_mid_mv = trip[1]
 let offset_high_mv = trip[2]
 print offset_low_mv offset_mid_mv offset_high_mv
+
+* The same units' preamp-only levels, where each unit's preamp outputs cross,
+* and the rest of each trip point, which is the latch's own offset referred to
+* the input. The clock source is low at the operating point, so every latch
+* stays in precharge.
+save v(xunit1.outp) v(xunit1.outn) v(xunit8.outp) v(xunit8.outn)
++ v(xunit15.outp) v(xunit15.outn)
+dc vin1 0.3225 0.4025 1m
+meas dc crossing_low when v(xunit1.outp)=v(xunit1.outn) cross=1
+let preamp_low_mv = 1000 * (crossing_low - 0.3625)
+let latch_low_mv = offset_low_mv - preamp_low_mv
+print preamp_low_mv latch_low_mv
+dc vin8 1.46 1.54 1m
+meas dc crossing_mid when v(xunit8.outp)=v(xunit8.outn) cross=1
+let preamp_mid_mv = 1000 * (crossing_mid - 1.5)
+let latch_mid_mv = offset_mid_mv - preamp_mid_mv
+print preamp_mid_mv latch_mid_mv
+dc vin15 2.5975 2.6775 1m
+meas dc crossing_high when v(xunit15.outp)=v(xunit15.outn) cross=1
+let preamp_high_mv = 1000 * (crossing_high - 2.6375)
+let latch_high_mv = offset_high_mv - preamp_high_mv
+print preamp_high_mv latch_high_mv
 .endc
 .end

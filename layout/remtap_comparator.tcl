@@ -17,8 +17,8 @@ set sizes {
     MP1S   12    2     5    MP3S   12    2     5    MP5S   14.4  2     6
     MNFP   22.5  2     9    MNFN   22.5  2     9
     MNCP   12    0.5   5    MNCN   12    0.5   5
-    MPRP    3.75 0.8   2    MPRN    3.75 0.8   2
-    MPMP    4    0.8   2    MPMN    4    0.8   2
+    MPRP    1.9  0.6   2    MPRN    1.9  0.6   2
+    MPMP    2    0.6   2    MPMN    2    0.6   2
     MPOP    4    0.4   1    MPON    4    0.4   1
     MNCM    2.6  2     1
     RLP     0.5 52     4    RLN     0.5 52     4
@@ -450,8 +450,8 @@ set A {
 
 # Column B (x xb): the fold sinks in three rows whose halves balance
 # (rows shifted so that no two stubs meet) with the common-mode diode in the
-# middle, the fold cascodes, the resistors and the mirrors with the output
-# cascodes. The resistors are mirror images about the centre: each pair's
+# middle, the fold cascodes with the drain caps at their ends, the resistors
+# and the mirrors with the output cascodes. The resistors are mirror images about the centre: each pair's
 # segments are nested around it in ABBA order, a dummy at each end. Where
 # the two halves of a pair share a channel, their tracks stand in mirrored
 # order between like neighbours.
