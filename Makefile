@@ -95,7 +95,7 @@ crossings: all
 	signoff sim offline/remtap_offline.toml gm delay skew --corner $(CROSSINGS) \
 	  --out build/crossings | tee build/crossings.log
 	tclsh scripts/crossings_table.tcl build/crossings/spec/values.csv build/crossings.log \
-	  doc/crossings.rst
+	  doc/crossings.rst $$(git rev-parse --short HEAD)
 
 # the skew bench confirmed with the latches clocked at taps 1, 8 and 15
 clocked-skew: all

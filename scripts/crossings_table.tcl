@@ -3,11 +3,11 @@ package require csv
 # Writes the crossings page from the values.csv of one signoff sim run over
 # the crossing corners, with each row's limit taken from the run's log.
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh crossings_table.tcl VALUES_CSV RUN_LOG OUTPUT_RST"
+if {[llength $argv] != 4} {
+    puts stderr "usage: tclsh crossings_table.tcl VALUES_CSV RUN_LOG OUTPUT_RST COMMIT"
     exit 2
 }
-lassign $argv values_path log_path output_path
+lassign $argv values_path log_path output_path commit
 
 proc read_text {path} {
     if {![file readable $path]} {
@@ -53,16 +53,18 @@ if {[llength $entries] == 0} {
 }
 
 set channel [open $output_path w]
-puts $channel {Crossings
+puts $channel "Crossings
 =========
 
-These figures come from one run of ``make crossings``, which runs the
-shortest bench of each block (gm for the preamp, delay for the comparator
-unit, skew for the whole flash) at corners that cross the specification's
-ranges beyond the locked corners. The corners are defined in
-``offline/remtap_offline.toml``. A row shown as missed there is kept here
+These figures come from one run of ``make crossings`` on commit $commit,
+which runs the shortest bench of each block (gm for the preamp, delay for the
+comparator unit, skew for the whole flash) at corners that cross the
+specification's ranges beyond the locked corners. The comparator unit is its
+extracted layout and the other cells are schematics. The corners are defined
+in ``offline/remtap_offline.toml``. A row shown as missed there is kept here
 as it was measured.
-
+"
+puts $channel {
 .. list-table::
    :header-rows: 1
 
