@@ -2,6 +2,11 @@ remtap comparator unit delay at 2 mV overdrive on tap 8
 
 .param stepping=0 shift=0
 
+* A 1 Tohm shunt on every node lets the operating point converge at ss_cold,
+* where gmin stepping found the extracted resistor chains' inner nodes
+* singular.
+.option rshunt=1e12
+
 * With stepping=0 the input rests at the trial level. With stepping=1 it
 * steps 5 ns before a rising clock edge from -50 mV to +2 mV around the trip
 * point, and later from +50 mV to -2 mV.

@@ -483,6 +483,46 @@ tap, where it carries the whole fold current, and a longer mirror would trade
 its pole against the sampling figures. The groups do not add exactly,
 because each row is its own set of 16 draws.
 
+Fold mirror length against the sampling skew
+--------------------------------------------
+
+The redrawn unit's extraction put 42 fF of wiring on each of low_p and low_n,
+the 40 um metal5 links from the pair column to the fold column, against 3 fF
+estimated. The PMOS pairs' path then lagged the NMOS pairs' path, and the
+skew bench on the extracted unit at ss_hot gave 527 ps, with taps 1 and 2
+(PMOS pairs alone) about 2.7 ns after the input and tap 15 (NMOS pairs alone)
+2.26 ns. The schematic now carries the extraction's wire loads. Four trials
+were run, one bench at one corner at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Result
+   * - return mirrors 0.6 um long (1.9 and 2 um wide) instead of 0.8 um
+     - skew 454 ps at ss_hot on the extracted unit, kept
+   * - drain resistors of 40 kohm with the 0.6 um mirrors
+     - gm deviation 47 % at ss_hot on the schematic, because the larger drop
+       leaves the NMOS pairs no headroom at the top of the range
+   * - NMOS gate capacitors of 2.5 by 1 um on drain_n and drain_p
+     - skew 44 ps at tt and 102 ps at ss_hot on the schematic with its
+       earlier wire estimates, but on the
+       extracted unit the unit delay bench lost the falling decision at
+       ss_hot (and the rising one at ss_cold), with 1 um capacitors too: 4.8 ns
+       after the 52 mV step the preamp's output still stood 15 mV on the old
+       side
+   * - fold cascodes MNCP and MNCN half as wide (6 um)
+     - skew 451 ps at ss_hot on the extracted unit, not kept
+
+Slowing the NMOS path balances the two paths only at the cost of settling,
+so the lever that is left is a faster PMOS path. That means the fold sinks and
+cascodes drawn beside the PMOS quads, which shortens the low nodes' links, or
+more fold current. The row stays open with its figures. The shorter mirror
+has a third of the old gate area, so its offset share grows by the
+1/sqrt(WL) rule. Its group share was not measured again. The offset bench at
+ss_hot (30 samples, schematic) gives 7.0, 6.0 and 6.4 mV at taps 1, 8 and 15,
+within the design target of 8 mV.
+
 Tail sources below the headroom rule
 ------------------------------------
 

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work against concrete cases, and a
-second review of the plan added four more. Each row gives the failing case,
+second review of the plan added four more. Rows 25 to 37 come from a review
+of the landed design, its netlists, layout and run logs. Each row gives the failing case,
 its severity, the fix or the reason for none, and the test or run that covers
 it.
 
@@ -227,3 +228,115 @@ the cases below.
        mismatch sample.
      - model bench (rows sndr and model_missing_codes, fault ladder_tap2)
        and ramp (row model_agreement).
+   * - 25
+     - The fold cascodes shared vbpc with the tail cascodes, which left
+       the fold mirror 32 to 58 mV into triode at ss and 3.0 V. The
+       mirror copied 0.87 to 0.89 of its current instead of 1.07, the
+       PMOS path lost about a fifth of its gain, and the output common
+       mode spread by 96 mV at ss_cold and 108 mV at ss_hot.
+     - serious
+     - The fold cascodes and sinks have bias lines of their own (vbpf,
+       vbnfc, vbnf), and the sinks are degenerated. Every fold, mirror
+       and output-cascode device keeps 0.1 V of Vds minus Vdsat over the
+       whole range.
+     - gm bench at every corner (rows headroom and output_cm_spread).
+   * - 26
+     - The least-margin rule as first written failed by design, because
+       at the rails the tails of the pair that is off sit in triode, and
+       at mid-rail the steering sources do.
+     - moderate
+     - The rule covers folds, mirrors and output cascodes over the whole
+       range, the tails only where their pair carries 90 % of its
+       current, and the steering sources not at all. Each group is
+       printed apart.
+     - gm bench (row tail_headroom, open with its trials).
+   * - 27
+     - Offset ran at tt only, where gm is highest. At ss_hot the landed
+       design gave 9.9, 11.0 and 10.0 mV at taps 1, 8 and 15.
+     - moderate
+     - Offset rows at ss_hot with a design target of 8 mV, and device-group shares measured one group at a time (Design failures, Offset
+       shares by device group).
+     - offset bench at tt and ss_hot, 30 samples.
+   * - 28
+     - Bringing the fold current down to 1.5I would empty a folding
+       branch at full differential drive, and the node would then need
+       about 10 ns to refill.
+     - serious
+     - The fold sinks carry 2.3I.
+     - gm bench (rows fold_branch_current and return_current), fault
+       starved_fold.
+   * - 29
+     - The sampling-skew figure counted a delay that every tap shares as
+       skew, and a bound on each tap's level error alone lets two
+       neighbouring taps differ by twice the allowance.
+     - serious
+     - sampling_skew_ps is the spread of each tap's mean of rising and
+       falling delay. sampling_error_mv is the larger of the largest
+       level error and the largest difference between neighbouring taps
+       in one direction. The old spread is still printed.
+     - skew bench at every corner (rows sampling_skew and
+       sampling_error), tests of the skew script.
+   * - 30
+     - The crossings page came from the schematic design with 40 kohm
+       drain resistors, before the unit was drawn.
+     - moderate
+     - ``make crossings`` was run again on the redrawn unit, and the page
+       names its commit.
+     - ``make crossings`` (outside CI).
+   * - 31
+     - The drawn unit came from a router of its own, with the fold sinks
+       46 um apart, the NMOS input quads 1 um off centre, tail trunks
+       across rows of the other type, resistor rows without end dummies,
+       and the down-shift inverter's ties inside the analog ring.
+     - serious
+     - The unit is drawn by a script of its own from a table of sizes and
+       hand-written track lists, with the sinks, cascodes and mirrors
+       interleaved across both sides, every quad centred, each type's
+       tails beside its pairs, dummies at both ends of the resistor row,
+       and the inverter in a ring of its own.
+     - unit configuration (DRC, LVS, rows on the symmetry of outp and
+       outn, the folding nodes and the latch's nodes, preamp wiring and
+       area), fault clock_via.
+   * - 32
+     - The ``tool:`` row on the rule script was not true, because signoff
+       accepts a command bench that lists no cell.
+     - moderate
+     - The rule script runs as such a bench with rows of the project's
+       own, and the row is gone.
+     - rules bench (rows substrate_tie_distance, wide_space_violations,
+       kit_drc_violations).
+   * - 33
+     - The starved-fold fault claimed that one sink could not be
+       undersized alone.
+     - minor
+     - The fault undersizes MNFN alone, in the schematic and the layout
+       script.
+     - fault starved_fold.
+   * - 34
+     - The model's levels leave out the latch's own offset.
+     - moderate
+     - The offset bench prints each unit's preamp-only level beside its
+       trip point, and the gap is listed in ``signoff/pending``.
+     - offset bench, model bench.
+   * - 35
+     - The logic bench drove the bare encoder, not the model.
+     - moderate
+     - The bench drives the encoder through remtap_model with a real-number input whose expected code it knows, bubbles and sparkles
+       included.
+     - logic bench in Verilator and Icarus, fault vote_off_by_one.
+   * - 36
+     - A power-down that pulls the bias lines to their rails could not
+       wake within 200 ns, and a test that holds the input mid-code could
+       pass a dead converter.
+     - moderate
+     - The power-down belongs to the drawn macro and is not part of this
+       design. Its plan keeps the bias cell running and opens series
+       switches in the preamps.
+     - none in this design.
+   * - 37
+     - 240 CPU-minutes does not fit a machine of 2 cores within 120
+       minutes.
+     - minor
+     - CI is held to 200 CPU-minutes of user and system time on a clean
+       clone.
+     - ``.ci/run`` timed on a clean clone (``doc/ci_time.rst``).

@@ -433,12 +433,12 @@ set A {
         {{avss/lo -19.6 19.6} {inp/lo -9.2} {inn/lo 9.2} {inp/hi -9.2} {inn/hi 9.2} {avss/hi -19.6 19.6}}}
     {0 u {{0 avss {.MN5 MN5 MN6 MN4 MN2 -MN1 -MN3 -MN6 -MN5 .MN5}}}
         {{avss/lo -19.6 19.6} {drain_n -4} {drain_p 4} {tail_n1 -2.4} {tail_n5 0.8} {tail_p3/lo 1.6}
-         {tail_n3 2.4} {tail_p3/hi 1.6} {tail_p5 0} {tail_p1 -1.6} {low_p -4.8} {low_n 4.8}
+         {tail_n3 2.4} {tail_p3/hi 1.6} {low_p -4.8} {tail_p5 0} {tail_p1 -1.6} {low_n 4.8}
          {avdd -20.4 20.4}}}
     {1.5 d {{0 avdd {.MP5 MP5 MP6 MP4 MP2 -MP1 -MP3 -MP6 -MP5 .MP5}}}
         {{avdd/lo -20.4 20.4} {inp/lo -9.2 =-23} {inn/lo 9.2 =-23} {inp/hi -9.2} {inn/hi 9.2} {avdd/hi -20.4 20.4}}}
     {0 u {{0 avdd {.MP3 MP3 MP1 -MP2 -MP4 .MP4}}}
-        {{avdd -20.4 20.4} {low_p -4.8} {low_n 4.8} {tail_p1 -1.6} {tail_p3 1.6} {tail_p5 0}
+        {{avdd -20.4 20.4} {low_p -4.8} {tail_p1 -1.6} {low_n 4.8} {tail_p3 1.6} {tail_p5 0}
          {mid_p1 -12 | mid_p3 12} {mid_p5 -0.8}}}
     {0 d {{0 avdd {.MP1C MP1C MP1C MP1C MP1C MP1C MP5C MP5C MP5C -MP5C -MP5C -MP5C -MP3C -MP3C -MP3C -MP3C -MP3C .MP3C}}}
         {{avdd/lo -20.4 20.4} {vbpc 18} {vbp 18.8} {avdd/hi -20.4 20.4}}}
@@ -458,13 +458,14 @@ set A {
 set B {
     {{avss XB-15.6 XB+15.6} {vbnf XB-14.8} {load_cm XB}}
     {0 u {{XB+0.8 avss {.MNFP MNFP MNFN MNFP MNCM -MNFN -MNFP -MNFN .MNFN}}}
-        {{avss/lo XB-15.6 XB+15.6} {deg_p XB-7.6} {low_p XB-6} {low_n XB+6} {deg_n XB+7.6} {load_cm XB}
+        {{avss/lo XB-15.6 XB+15.6} {deg_p XB-7.6} {low_p XB-6} {load_cm XB} {low_n XB+6} {deg_n XB+7.6}
          {avss/hi XB-15.6 XB+15.6}}}
     {0 d {{XB-0.8 avss {.MNFN MNFN MNFP MNFN .MNFP -MNFP -MNFN -MNFP .MNFP}}}
         {{avss/lo XB-15.6 XB+15.6} {vbnf XB-14.8} {avss/hi XB-15.6 XB+15.6}}}
     {0 u {{XB+0.8 avss {.MNFP MNFP MNFN MNFN .MNFP -MNFP -MNFP -MNFN .MNFN}}}
-        {{avss/lo XB-15.6 XB+15.6} {deg_p XB-7.6} {deg_n XB+7.6} {low_p XB-6} {low_n XB+6}
-         {return_p XB-10} {return_n XB+10} {avss/hi XB-15.6 XB+15.6}}}
+        {{avss/lo XB-15.6 XB+15.6} {deg_n XB+7.6} {deg_p XB-7.6} {low_p XB-6} {avss/s XB-15.6 XB+15.6}
+         {low_n XB+6} {avss/s XB-15.6 XB+15.6} {return_p XB-10} {avss/s XB-15.6 XB+15.6}
+         {return_n XB+10} {avss/hi XB-15.6 XB+15.6}}}
     {0 d {{XB-0.7 avss {.MNCP MNCP MNCN MNCP MNCN MNCP -MNCN -MNCP -MNCN -MNCP -MNCN .MNCN}}}
         {{avss/lo XB-15.6 XB+15.6} {vbnfc XB-14} {RSP_3} {RSN_3} {RSP_1} {RSN_1} {RLP_3} {RLN_3}
          {RLP_1} {RLN_1} {RDP_1 | RDN_1} {RDP_3 | RDN_3} {avss/hi XB-15.6 XB+15.6}}}
@@ -473,7 +474,7 @@ set B {
                     RLN:0 RLP:1 RLP:2 RLN:3 RSN:0 RSP:1 RSP:2 RSN:3 .RSN}}}
         {{deg_p XB-7.6} {drain_p XB+4} {RDP_2} {RSN_2 | RLN_2 | RLP_2 | RSP_2} {load_cm XB} {RDN_2}
          {drain_n XB-4} {deg_n XB+7.6} {avss/lo XB-15.6 XB+15.6} {fold_p+3} {outp+1 XB-8.4} {outn:1 XB+8.4}
-         {fold_n:3} {avdd/hi XB-16.4 XB+16.4} {return_p XB-10} {return_n XB+10}}}
+         {fold_n:3} {avdd/hi XB-16.4 XB+16.4} {return_p XB-10} {avdd/s XB-16.4 XB+16.4} {return_n XB+10}}}
     {1.0 d {{XB avdd {.MPRP MPRP MPMP MPRN MPMN MPOP -MPON -MPMP -MPRP -MPMN -MPRN .MPRN}}}
         {{return_p XB-10} {return_n XB+10} {vbpf XB-14.8 XB+14.8} {avdd XB-16.4 XB+16.4}}}
 }
@@ -501,10 +502,13 @@ foreach x {-19.6 19.6} {
 foreach x [list [expr {$xb - 15.6}] [expr {$xb + 15.6}]] {
     tie avss $x 0.25
 }
-# the pairs' drains and the folding nodes reach column B on metal5
+# The pairs' drains and the folding nodes reach column B on metal5. The two
+# low links run 6 um apart, because at 0.6 um their mutual capacitance,
+# which a differential signal sees twice, made the PMOS pairs' path the
+# slower one.
 set ylow [lindex [lsort -real $trunk(low_p,-4.8)] 0]
 link low_p $ylow -4.8 [expr {$xb - 6}]
-link low_n [expr {$ylow + 0.6}] 4.8 [expr {$xb + 6}]
+link low_n [expr {$ylow + 6.0}] 4.8 [expr {$xb + 6}]
 set ydrain [expr {[lindex [lsort -real $trunk(drain_p,4)] end] + 1.2}]
 link drain_n $ydrain -4 [expr {$xb - 4}]
 link drain_p [expr {$ydrain + 0.6}] 4 [expr {$xb + 4}]
