@@ -175,8 +175,8 @@ C {lab_wire.sym} 3660 -740 0 0 {name=l65 lab=low_n}
 C {lab_wire.sym} 2680 -1070 0 0 {name=l66 lab=return_p}
 C {lab_wire.sym} 3640 -1070 0 0 {name=l67 lab=return_n}
 C {lab_wire.sym} 2740 -100 0 0 {name=l68 lab=load_cm}
-C {sg13g2_pr/rppd.sym} 1460 -540 2 0 {name=RDN w=0.5e-6 l=38.46e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1680 -540 2 1 {name=RDP w=0.5e-6 l=38.46e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1460 -540 2 0 {name=RDN w=0.5e-6 l=46.15e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 -540 2 1 {name=RDP w=0.5e-6 l=46.15e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {capa.sym} 1530 -460 0 0 {name=Cwire_drain_n value=17f}
 C {capa.sym} 1750 -460 0 0 {name=Cwire_drain_p value=17f}
 C {lab_pin.sym} 130 -830 0 0 {name=l69 lab=avdd}
@@ -427,4 +427,4 @@ T {26.5 kohm: gain near 2.9 into the latch} 2890 -192 0 0 0.2 0.2 {}
 T {2.6/2: output common mode near 1.6 V at tt, 0.2 V of headroom for MPOP at ss_hot} 3210 0 0 0 0.2 0.2 {}
 T {wire loads from the drawn preamp's extraction} -620 -270 0 0 0.2 0.2 {}
 T {bodies on avdd: a well tied to its tail follows vin and kicks the tap} 1770 -806 0 0 0.2 0.2 {}
-T {20 kohm: delays the NMOS pairs' path to match the PMOS pairs' folded path} 1850 -546 0 0 0.2 0.2 {}
+T {24 kohm: delays the NMOS pairs' path to match the PMOS pairs' folded path} 1850 -546 0 0 0.2 0.2 {}

@@ -22,7 +22,7 @@ set sizes {
     MPOP    4    0.4   1    MPON    4    0.4   1
     MNCM    2.6  2     1
     RLP     0.5 52     4    RLN     0.5 52     4
-    RDP     0.5 38.46  4    RDN     0.5 38.46  4
+    RDP     0.5 46.15  4    RDN     0.5 46.15  4
     RSP     0.5 16     4    RSN     0.5 16     4
     Mtail   4    0.45  2
     Minp    3    0.5   2    Minn    3    0.5   2
