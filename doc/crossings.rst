@@ -1,7 +1,7 @@
 Crossings
 =========
 
-These figures come from one run of ``make crossings`` on commit 348fa9e,
+These figures come from one run of ``make crossings`` on commit 37bd449,
 which runs the shortest bench of each block (gm for the preamp, delay for the
 comparator unit, skew for the whole flash) at corners that cross the
 specification's ranges beyond the locked corners. The comparator unit is its
@@ -70,27 +70,27 @@ as it was measured.
      - schematic
    * - gm_flatness
      - ff_hot_low
-     - 11.493 %
+     - 15.075 %
      - at most 20
      - schematic
    * - gm_flatness
      - ff_slow_passives
-     - 9.578 %
+     - 9.754 %
      - at most 20
      - schematic
    * - gm_flatness
      - ss_cold_high
-     - 10.798 %
+     - 10.981 %
      - at most 20
      - schematic
    * - gm_flatness
      - ss_fast_passives
-     - 9.713 %
+     - 9.848 %
      - at most 20
      - schematic
    * - gm_flatness
      - ss_hot_high_core
-     - 10.002 %
+     - 12.718 %
      - at most 20
      - schematic
    * - headroom
@@ -120,27 +120,27 @@ as it was measured.
      - schematic
    * - output_cm_spread
      - ff_hot_low
-     - 50.12 mV
+     - 50.18 mV
      - at most 100
      - schematic
    * - output_cm_spread
      - ff_slow_passives
-     - 46.44 mV
+     - 46.53 mV
      - at most 100
      - schematic
    * - output_cm_spread
      - ss_cold_high
-     - 41.0 mV
+     - 41.13 mV
      - at most 100
      - schematic
    * - output_cm_spread
      - ss_fast_passives
-     - 49.3 mV
+     - 49.36 mV
      - at most 100
      - schematic
    * - output_cm_spread
      - ss_hot_high_core
-     - 62.24 mV
+     - 62.32 mV
      - at most 100
      - schematic
    * - return_current
@@ -170,52 +170,52 @@ as it was measured.
      - schematic
    * - sampling_error
      - ff_hot_low
-     - 38.038 mV
+     - 30.597 mV
      - at most 40.6
      - schematic
    * - sampling_error
      - ff_slow_passives
-     - 29.913 mV
+     - 29.981 mV
      - at most 40.6
      - schematic
    * - sampling_error
      - ss_cold_high
-     - 34.602 mV
+     - 33.279 mV
      - at most 40.6
      - schematic
    * - sampling_error
      - ss_fast_passives
-     - 33.882 mV
+     - 28.915 mV
      - at most 40.6
      - schematic
    * - sampling_error
      - ss_hot_high_core
-     - 45.232 mV
+     - 35.102 mV
      - at most 40.6
      - schematic
    * - sampling_skew
      - ff_hot_low
-     - 432.7 ps
+     - 253.58 ps
      - at most 225
      - schematic
    * - sampling_skew
      - ff_slow_passives
-     - 203.36 ps
+     - 120.06 ps
      - at most 225
      - schematic
    * - sampling_skew
      - ss_cold_high
-     - 198.46 ps
+     - 131.38 ps
      - at most 225
      - schematic
    * - sampling_skew
      - ss_fast_passives
-     - 421.62 ps
+     - 257.03 ps
      - at most 225
      - schematic
    * - sampling_skew
      - ss_hot_high_core
-     - 453.73 ps
+     - 254.63 ps
      - at most 225
      - schematic
    * - tail_headroom

@@ -20,25 +20,12 @@ The comparator unit (preamp and latch) is drawn in Magic, and every run
 simulates its extraction (capacitance only). The ladder, bias generator and
 clock buffer are schematics with junction areas and estimated wire loads.
 
-Block diagram
--------------
+Cells
+-----
 
-::
-
-   vrefp ──┬── remtap_ladder (16 x rppd, 2 kohm) ── vrefn
-           │ tap1 .. tap15
-   vin ────┼────────────┐
-           ▼            ▼
-     ┌── remtap_comparator x15 ─────────────────────────────┐
-     │ remtap_preamp ── outp/outn ── remtap_latch           │
-     │ (3 NMOS + 3 PMOS pairs,       (StrongARM, NAND SR,   │
-     │  one pair of folding nodes,    hv down-shift, dvdd)  │
-     │  delay-matched NMOS path)                            │
-     └──────────────┬──────────────────────┬────────────────┘
-   ibias ─ remtap_bias (vbn vbnc vbp vbpc)  │ therm1 .. therm15
-   clk ─── remtap_clkbuf ─ clka (avdd) ─────┘
-                         └ clkd (dvdd) ─ remtap_encoder ─ code[3:0]
-   rst_n ───────────────────────────────────────┘
+The README shows the converter's block diagram. The preamp and the latch are
+xschem schematics, and the comparator unit that joins them is drawn by
+``layout/remtap_comparator.tcl``.
 
 .. figure:: pictures/remtap_preamp.png
    :width: 100%
@@ -54,8 +41,9 @@ Block diagram
 .. figure:: pictures/remtap_comparator_layout.png
    :width: 80%
 
-   remtap_comparator, the drawn unit, preamp on the left and latch on the
-   right (layout).
+   remtap_comparator, the drawn unit, turned a quarter turn clockwise
+   with the pair column at the top, the fold column below it, and the
+   latch with its down-shift inverter at the right (layout).
 
 Ports and supplies
 ------------------
@@ -455,13 +443,16 @@ remtap_flash with one input and the real ladder. Each unit's level is where
 its preamp output crosses zero in a DC sweep with the latches in precharge.
 Its delays are the times by which that crossing lags the input's crossing of
 the level, rising and falling, under the full-scale 23.39 MHz sine with the
-clock held low. The latch's own offset is not in the levels. Its share was
-estimated at tt. In a run of the model bench with four mismatch samples
-(``signoff sim`` outside CI, the circuits of the CI run), the levels of the
-60 units spread with a sigma of 8.1 mV about their nominal values, which is
-the share of the preamp and the ladder. The offset bench, which clocks the
-whole unit, gave a sigma of 10.2 mV at tap 8 in the CI run, so the latch adds
-about 6 mV rms in quadrature. Four samples give that figure only roughly.
+clock held low. The latch's own offset is not in the levels. The offset bench
+measures its share on the same samples. Beside each unit's trip point it
+finds, with the clock held low, the input at which that unit's preamp outputs
+cross, and prints the difference as the latch's part referred to the input.
+At ss_hot over 30 samples (``signoff sim``, schematic, 20 kohm drain
+resistors) the preamp-only levels spread by 5.0, 5.4 and 6.4 mV and the whole
+comparator by 7.0, 6.0 and 6.4 mV at taps 1, 8 and 15, and the latch's part
+by 3.7, 3.6 and 2.9 mV. The two parts are correlated through the preamp's
+gain, so they do not add in quadrature exactly. The model's levels are
+therefore narrower than the mismatch run's by up to a third.
 
 .. list-table::
    :header-rows: 1

@@ -483,44 +483,66 @@ tap, where it carries the whole fold current, and a longer mirror would trade
 its pole against the sampling figures. The groups do not add exactly,
 because each row is its own set of 16 draws.
 
-Fold mirror length against the sampling skew
---------------------------------------------
+Sampling skew on the redrawn unit
+---------------------------------
 
 The redrawn unit's extraction put 42 fF of wiring on each of low_p and low_n,
-the 40 um metal5 links from the pair column to the fold column, against 3 fF
-estimated. The PMOS pairs' path then lagged the NMOS pairs' path, and the
-skew bench on the extracted unit at ss_hot gave 527 ps, with taps 1 and 2
-(PMOS pairs alone) about 2.7 ns after the input and tap 15 (NMOS pairs alone)
-2.26 ns. The schematic now carries the extraction's wire loads. Four trials
-were run, one bench at one corner at a time.
+the links from the pair column to the fold column, against 3 fF estimated, and
+12 fF of it lay between the two, which a differential signal sees twice. The
+PMOS pairs' path then lagged the NMOS pairs' path. The skew bench on the
+extracted unit at ss_hot gave 527 ps, with taps 1 and 2 (PMOS pairs alone)
+about 2.7 ns after the input and tap 15 (NMOS pairs alone) 2.26 ns. With
+every capacitor of the two low nodes taken out of the extracted netlist the
+same bench gave 192 ps, which located the lag. The schematic now carries the
+extraction's wire loads. The trials ran one bench at one corner at a time, on
+the extracted unit unless the table says otherwise.
 
 .. list-table::
    :header-rows: 1
 
    * - Trial
-     - Result
+     - Sampling skew
+     - Kept
    * - return mirrors 0.6 um long (1.9 and 2 um wide) instead of 0.8 um
-     - skew 454 ps at ss_hot on the extracted unit, kept
-   * - drain resistors of 40 kohm with the 0.6 um mirrors
-     - gm deviation 47 % at ss_hot on the schematic, because the larger drop
-       leaves the NMOS pairs no headroom at the top of the range
+     - 454 ps at ss_hot, 268 ps at tt, 227 ps at ss_cold, 183 ps at ff_cold
+     - yes
+   * - drain resistors of 40 kohm (schematic)
+     - gm deviation 47 % at ss_hot, because the larger drop leaves the NMOS
+       pairs no headroom at the top of the range
+     - no
    * - NMOS gate capacitors of 2.5 by 1 um on drain_n and drain_p
-     - skew 44 ps at tt and 102 ps at ss_hot on the schematic with its
-       earlier wire estimates, but on the
-       extracted unit the unit delay bench lost the falling decision at
-       ss_hot (and the rising one at ss_cold), with 1 um capacitors too: 4.8 ns
-       after the 52 mV step the preamp's output still stood 15 mV on the old
-       side
+     - 44 ps at tt and 102 ps at ss_hot on the schematic with its earlier
+       wire estimates, but the extracted unit lost the falling decision at
+       ss_hot and the rising one at ss_cold in the unit delay bench, with
+       1 um capacitors too, because 4.8 ns after the 52 mV step the preamp's
+       output still stood 15 mV on the old side
+     - no
    * - fold cascodes MNCP and MNCN half as wide (6 um)
-     - skew 451 ps at ss_hot on the extracted unit, not kept
+     - 451 ps at ss_hot
+     - no
+   * - the two low links 3 um apart instead of 0.6 um
+     - 422 ps at ss_hot
+     - yes
+   * - the low links 6 um apart, an avss shield between the low tracks and
+       between the return tracks of the fold column, and each low track
+       between unlike neighbours in the pair column
+     - 353 ps at ss_hot (low mutual capacitance 3.1 fF)
+     - yes
+   * - drain resistors of 24 kohm
+     - 255 ps at ss_hot, 159 ps at tt, 172 ps at ss_cold
+     - yes
+   * - drain resistors of 27 kohm
+     - 194 ps at ss_hot and 229 ps at ss_cold, and the unit delay bench
+       lost the falling decision at ss_hot
+     - no
 
-Slowing the NMOS path balances the two paths only at the cost of settling,
-so the lever that is left is a faster PMOS path. That means the fold sinks and
-cascodes drawn beside the PMOS quads, which shortens the low nodes' links, or
-more fold current. The row stays open with its figures. The shorter mirror
-has a third of the old gate area, so its offset share grows by the
-1/sqrt(WL) rule. Its group share was not measured again. The offset bench at
-ss_hot (30 samples, schematic) gives 7.0, 6.0 and 6.4 mV at taps 1, 8 and 15,
+The row stays open at ss_hot. Slowing the NMOS path further balances the two
+paths only at the cost of settling, so what is left is a faster PMOS path:
+the fold sinks and cascodes drawn beside the PMOS quads, which shortens the
+low links, or more fold current. The shorter mirror has a third of the old
+gate area, so its offset share grows by the 1/sqrt(WL) rule. Its group share
+was not measured again. The offset bench at ss_hot (30 samples, schematic,
+20 kohm drain resistors) gave 7.0, 6.0 and 6.4 mV at taps 1, 8 and 15,
 within the design target of 8 mV.
 
 Tail sources below the headroom rule
