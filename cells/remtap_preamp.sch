@@ -73,13 +73,13 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2520 -970 0 1 {name=MNCP l=0.5u w=12u ng=5 m=1 mo
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3700 -970 0 0 {name=MNCN l=0.5u w=12u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=2.64p ad=2.64p ps=16.6u pd=16.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2520 -1070 0 1 {name=MPRP l=0.6u w=1.9u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=0.646p ad=0.361p ps=5.16u pd=2.66u
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 -1070 0 1 {name=MPRP l=0.4u w=6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=2.04p ad=1.14p ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2720 -1070 0 0 {name=MPMP l=0.6u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
+C {sg13g2_pr/sg13_hv_pmos.sym} 2720 -1070 0 0 {name=MPMP l=0.4u w=6.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=2.176p ad=1.216p ps=14.16u pd=7.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3700 -1070 0 0 {name=MPRN l=0.6u w=1.9u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=0.646p ad=0.361p ps=5.16u pd=2.66u
+C {sg13g2_pr/sg13_hv_pmos.sym} 3700 -1070 0 0 {name=MPRN l=0.4u w=6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=2.04p ad=1.14p ps=13.36u pd=6.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -1070 0 1 {name=MPMN l=0.6u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.38p ps=5.36u pd=2.76u
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -1070 0 1 {name=MPMN l=0.4u w=6.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=2.176p ad=1.216p ps=14.16u pd=7.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2720 -330 0 0 {name=MPOP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -91,8 +91,8 @@ C {lab_pin.sym} 2460 -130 0 0 {name=l90 lab=avss}
 C {lab_pin.sym} 3760 -130 0 1 {name=l91 lab=avss}
 C {lab_wire.sym} 2500 -65 0 0 {name=l92 lab=deg_p}
 C {lab_wire.sym} 3720 -65 0 1 {name=l93 lab=deg_n}
-C {sg13g2_pr/rppd.sym} 2740 -200 0 0 {name=RLP w=0.5e-6 l=52e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 3480 -100 0 1 {name=RLN w=0.5e-6 l=52e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2740 -200 0 0 {name=RLP w=0.5e-6 l=39e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3480 -100 0 1 {name=RLN w=0.5e-6 l=39e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3090 10 0 0 {name=MNCM l=2u w=2.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.884p ad=0.884p ps=5.88u pd=5.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {capa.sym} 2950 -235 0 0 {name=Cwire_outp value=5f}
@@ -175,10 +175,10 @@ C {lab_wire.sym} 3660 -740 0 0 {name=l65 lab=low_n}
 C {lab_wire.sym} 2680 -1070 0 0 {name=l66 lab=return_p}
 C {lab_wire.sym} 3640 -1070 0 0 {name=l67 lab=return_n}
 C {lab_wire.sym} 2740 -100 0 0 {name=l68 lab=load_cm}
-C {sg13g2_pr/rppd.sym} 1460 -540 2 0 {name=RDN w=0.5e-6 l=46.15e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1680 -540 2 1 {name=RDP w=0.5e-6 l=46.15e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {capa.sym} 1530 -460 0 0 {name=Cwire_drain_n value=17f}
-C {capa.sym} 1750 -460 0 0 {name=Cwire_drain_p value=17f}
+C {sg13g2_pr/rppd.sym} 1460 -540 2 0 {name=RDN w=0.5e-6 l=34.62e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 -540 2 1 {name=RDP w=0.5e-6 l=34.62e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {capa.sym} 1530 -460 0 0 {name=Cwire_drain_n value=13f}
+C {capa.sym} 1750 -460 0 0 {name=Cwire_drain_p value=13f}
 C {lab_pin.sym} 130 -830 0 0 {name=l69 lab=avdd}
 C {lab_pin.sym} 730 -830 0 0 {name=l70 lab=avdd}
 C {lab_pin.sym} 1570 -830 0 0 {name=l71 lab=avdd}
@@ -421,10 +421,10 @@ T {15/0.4, wider than MP1: N3 comes on a little later, which flattens the crosso
 T {22.5/2 on vbnf: 2.3I keeps a branch above its signal current at full drive} 2400 -136 0 1 0.2 0.2 {}
 T {16 um, 0.2 V: degeneration cuts the sinks' share of offset} 2440 -6 0 1 0.2 0.2 {}
 T {vbnfc holds low_p and low_n near 0.65 V, 0.2 V above the sinks' saturation} 2320 -976 0 1 0.2 0.2 {}
-T {2/0.6 against 1.9/0.6: narrow for a fast pole at the same matching, the copy makes up for its lower drain} 2400 -1076 0 1 0.2 0.2 {}
+T {6.4/0.4 against 6/0.4: short for a fast return pole, the copy makes up for its lower drain} 2400 -1076 0 1 0.2 0.2 {}
 T {4/0.4 on vbpf: fold nodes near avdd minus 0.65 V, 0.2 V above the mirror's saturation} 2920 -336 0 0 0.2 0.2 {}
-T {26.5 kohm: gain near 2.9 into the latch} 2890 -192 0 0 0.2 0.2 {}
+T {20 kohm: output pole fast enough to settle a rail step before the clock} 2890 -192 0 0 0.2 0.2 {}
 T {2.6/2: output common mode near 1.6 V at tt, 0.2 V of headroom for MPOP at ss_hot} 3210 0 0 0 0.2 0.2 {}
 T {wire loads from the drawn preamp's extraction} -620 -270 0 0 0.2 0.2 {}
 T {bodies on avdd: a well tied to its tail follows vin and kicks the tap} 1770 -806 0 0 0.2 0.2 {}
-T {24 kohm: delays the NMOS pairs' path to match the PMOS pairs' folded path} 1850 -546 0 0 0.2 0.2 {}
+T {18 kohm: delays the NMOS pairs' path to match the PMOS pairs' folded path} 1850 -546 0 0 0.2 0.2 {}

@@ -536,14 +536,9 @@ the extracted unit unless the table says otherwise.
        lost the falling decision at ss_hot
      - no
 
-The row stays open at ss_hot. Slowing the NMOS path further balances the two
-paths only at the cost of settling, so what is left is a faster PMOS path:
-the fold sinks and cascodes drawn beside the PMOS quads, which shortens the
-low links, or more fold current. The shorter mirror has a third of the old
-gate area, so its offset share grows by the 1/sqrt(WL) rule. Its group share
-was not measured again. The offset bench at ss_hot (30 samples, schematic,
-20 kohm drain resistors) gave 7.0, 6.0 and 6.4 mV at taps 1, 8 and 15,
-within the design target of 8 mV.
+With 24 kohm the row stayed open at ss_hot, and the same design then lost
+rail-step decisions in the delay bench. Both were closed together by a
+faster return mirror, as Rail steps on the extracted unit describes.
 
 Tail sources below the headroom rule
 ------------------------------------
@@ -573,3 +568,84 @@ pair-current rule on a DC sweep:
 
 None of them moved the figure toward the limit, and the repaired design is
 kept. The third pairs' tails keep 0.08 to 0.2 V where their pairs conduct.
+
+Rail steps on the extracted unit
+--------------------------------
+
+With the 24 kohm drain resistors the delay bench on the extracted unit
+decided wrongly on rail steps. At ss_hot every step from 0.2 V to 2 mV above
+a tap was lost, and the schematic with the extraction's wire loads decided
+all of them within 1.13 ns. A deck outside the project's benches located the
+cause. It holds one comparator with an ideal clock, steps the input from the
+rail to 2 mV past the tap 4.9 ns before the clock edge, and reads the
+preamp's differential output at the edge against its settled value. At
+ss_hot the extracted unit stood 40 to 55 mV on the old side at taps 1, 8
+and 15, while the schematic stood 4 to 13 mV on the right side. With every
+capacitor between two signal nets removed from the extracted netlist, and
+those to the supplies kept, the margin came back to 3 to 11 mV on the right
+side.
+
+Two things made the drawn preamp slow. The drain links ran 0.6 um apart on
+Metal5 over 40 um, with 6.6 fF between drain_n and drain_p, which a
+differential signal sees twice. The 1.9 and 2 um by 0.6 um return mirror
+and the 24 kohm drain resistor sized to match it each had a pole near
+120 MHz, so the extracted preamp's bandwidth at ss_hot was 112 MHz against
+224 MHz for the landed unit. The trials below ran the deck at ss_hot on the
+extracted netlist, with sizes changed in the netlist itself unless the
+table says the layout was redrawn. Each figure is the worst margin over the
+six rail steps at taps 1, 8 and 15, where a positive margin is a right
+decision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Worst margin
+     - Kept
+   * - extracted unit with 24 kohm drain resistors
+     - -55 mV
+     - no
+   * - drain_n link 4.8 um lower, 1.6 fF between the drain nets (redrawn)
+     - -35 mV
+     - yes
+   * - loads of 20 kohm instead of 26.5 kohm
+     - -16 mV
+     - yes
+   * - return mirror 6 and 6.4 um by 0.4 um, drain resistors kept
+     - -28 mV
+     - yes
+   * - fold current raised by 30 percent, with the wider mirror
+     - -50 mV
+     - no
+   * - wider mirror, 12 kohm drain resistors, 20 kohm loads
+     - -4.5 mV
+     - no
+   * - avss and avdd shields between the drain, tail and low tracks of the
+       pair column, with the wider mirror, 10 kohm drain resistors and
+       20 kohm loads (redrawn)
+     - -4.4 mV
+     - no
+   * - wider mirror, 10 kohm drain resistors, 20 kohm loads (redrawn)
+     - -4.9 mV
+     - no
+
+The deck's margin is pessimistic against the delay bench, which finds each
+unit's own trip point and clocks it through the real buffer. The drawn
+design with 10 kohm decided every step at every corner of the delay bench,
+but the skew bench then gave 286 ps at tt and 396 ps at ss_hot, because the
+NMOS pairs' path had become the faster one. The delay bench at ss_hot and
+the skew bench at tt were run with 14 and 18 kohm. 14 kohm gave 2.22 ns and
+217 ps, and 18 kohm gave 2.33 ns and 155 ps. The design keeps 18 kohm, 20
+kohm loads and the 6 and 6.4 um by 0.4 um mirror, with the drain links apart.
+On that drawing ``signoff sim signoff/remtap.toml delay`` gave 1.61, 1.54,
+2.29 and 1.27 ns at tt, ss_cold, ss_hot and ff_cold with no wrong decision,
+and the skew bench gave 156, 122, 217 and 115 ps.
+
+The remaining steps that the deck shows closest to the old side are those
+across the whole range (tap 1 from 2.8 V and tap 15 from 0.2 V). There the
+third pair's tail swings about 1.5 V at the tail current alone, and the pair
+carries no current until it arrives, about 6 ns after the step at ss_hot.
+The lower load costs gain, from 3.5 to 2.7 at ss_hot, which raises the
+latch's share of the offset. The offset bench with 10 kohm drain resistors
+gave 7.7, 6.9 and 9.4 mV at tt and 8.3, 7.1 and 10.9 mV at ss_hot (30
+samples, taps 1, 8 and 15).

@@ -17,12 +17,12 @@ set sizes {
     MP1S   12    2     5    MP3S   12    2     5    MP5S   14.4  2     6
     MNFP   22.5  2     9    MNFN   22.5  2     9
     MNCP   12    0.5   5    MNCN   12    0.5   5
-    MPRP    1.9  0.6   2    MPRN    1.9  0.6   2
-    MPMP    2    0.6   2    MPMN    2    0.6   2
+    MPRP    6    0.4   2    MPRN    6    0.4   2
+    MPMP    6.4  0.4   2    MPMN    6.4  0.4   2
     MPOP    4    0.4   1    MPON    4    0.4   1
     MNCM    2.6  2     1
-    RLP     0.5 52     4    RLN     0.5 52     4
-    RDP     0.5 46.15  4    RDN     0.5 46.15  4
+    RLP     0.5 39     4    RLN     0.5 39     4
+    RDP     0.5 34.62  4    RDN     0.5 34.62  4
     RSP     0.5 16     4    RSN     0.5 16     4
     Mtail   4    0.45  2
     Minp    3    0.5   2    Minn    3    0.5   2
@@ -146,7 +146,8 @@ proc device {kind name w l x y down} {
 # u rows have their gates below and sources and drains above, d rows the
 # reverse, and tracks are those of the channel above the row (the first
 # entry of a column is the channel below its first row). A group is
-# {centre bulk slots}: slots at a fixed pitch, -NAME flipped (source left),
+# {centre bulk slots ?pitch?}: slots at a fixed pitch, by default the
+# longest gate or widest segment plus its spacing, -NAME flipped (source left),
 # .NAME a dummy of NAME's size on the bulk net, NAME:k a resistor's segment
 # k (of a chain that starts at the top), with ties at both ends. A
 # track is pieces joined by |, each a net (net/lo or net/hi for the row
@@ -175,7 +176,7 @@ proc column {cell spec base} {
             }
         }
         foreach group $groups {
-            lassign $group centre bulk slots
+            lassign $group centre bulk slots spacing
             set kind $type([lindex [split [string trimleft [lindex $slots 0] .-] :] 0])
             set lmax 0
             foreach slot $slots {
@@ -183,6 +184,9 @@ proc column {cell spec base} {
                 set lmax [expr {max($lmax, $kind eq "r" ? $w : $l)}]
             }
             set pitch [expr {$lmax + ($kind eq "r" ? 0.8 : 1.1)}]
+            if {$spacing ne ""} {
+                set pitch $spacing
+            }
             set count [llength $slots]
             set wmax [expr {$height - 0.55}]
             set i 0
@@ -454,7 +458,8 @@ set A {
 # and the mirrors with the output cascodes. The resistors are mirror images about the centre: each pair's
 # segments are nested around it in ABBA order, a dummy at each end. Where
 # the two halves of a pair share a channel, their tracks stand in mirrored
-# order between like neighbours.
+# order between like neighbours. The mirror row keeps the pitch of 0.6 um
+# gates, where its stubs clear the resistors'.
 set B {
     {{avss XB-15.6 XB+15.6} {vbnf XB-14.8} {load_cm XB}}
     {0 u {{XB+0.8 avss {.MNFP MNFP MNFN MNFP MNCM -MNFN -MNFP -MNFN .MNFN}}}
@@ -475,7 +480,7 @@ set B {
         {{deg_p XB-7.6} {drain_p XB+4} {RDP_2} {RSN_2 | RLN_2 | RLP_2 | RSP_2} {load_cm XB} {RDN_2}
          {drain_n XB-4} {deg_n XB+7.6} {avss/lo XB-15.6 XB+15.6} {fold_p+3} {outp+1 XB-8.4} {outn:1 XB+8.4}
          {fold_n:3} {avdd/hi XB-16.4 XB+16.4} {return_p XB-10} {avdd/s XB-16.4 XB+16.4} {return_n XB+10}}}
-    {1.0 d {{XB avdd {.MPRP MPRP MPMP MPRN MPMN MPOP -MPON -MPMP -MPRP -MPMN -MPRN .MPRN}}}
+    {1.0 d {{XB avdd {.MPRP MPRP MPMP MPRN MPMN MPOP -MPON -MPMP -MPRP -MPMN -MPRN .MPRN} 1.7}}
         {{return_p XB-10} {return_n XB+10} {vbpf XB-14.8 XB+14.8} {avdd XB-16.4 XB+16.4}}}
 }
 # XB+d is the column's centre plus d
@@ -505,12 +510,14 @@ foreach x [list [expr {$xb - 15.6}] [expr {$xb + 15.6}]] {
 # The pairs' drains and the folding nodes reach column B on metal5. The two
 # low links run 6 um apart, because at 0.6 um their mutual capacitance,
 # which a differential signal sees twice, made the PMOS pairs' path the
-# slower one.
+# slower one. The drain links run 5.4 um apart for the same reason, since
+# 0.6 um apart their 6.6 fF kept the NMOS pairs' path from settling after a
+# rail step at ss_hot.
 set ylow [lindex [lsort -real $trunk(low_p,-4.8)] 0]
 link low_p $ylow -4.8 [expr {$xb - 6}]
 link low_n [expr {$ylow + 6.0}] 4.8 [expr {$xb + 6}]
 set ydrain [expr {[lindex [lsort -real $trunk(drain_p,4)] end] + 1.2}]
-link drain_n $ydrain -4 [expr {$xb - 4}]
+link drain_n [expr {$ydrain - 4.8}] -4 [expr {$xb - 4}]
 link drain_p [expr {$ydrain + 0.6}] 4 [expr {$xb + 4}]
 set yvdd [tcl::mathfunc::max {*}$trunk(avdd,[expr {$xb - 16.4}])]
 link avdd $yvdd 20.4 [expr {$xb - 16.4}]
