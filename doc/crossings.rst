@@ -1,7 +1,7 @@
 Crossings
 =========
 
-These figures come from one run of ``make crossings`` on commit 37bd449,
+These figures come from one run of ``make crossings`` on commit 3a6b633,
 which runs the shortest bench of each block (gm for the preamp, delay for the
 comparator unit, skew for the whole flash) at corners that cross the
 specification's ranges beyond the locked corners. The comparator unit is its
@@ -20,202 +20,202 @@ as it was measured.
      - Netlist
    * - delay
      - ff_hot_low
-     - 99.0 ns
+     - 1.863727 ns
      - at most 4
      - schematic
    * - delay
      - ff_slow_passives
-     - 99.0 ns
+     - 1.435638 ns
      - at most 4
      - schematic
    * - delay
      - ss_cold_high
-     - 99.0 ns
+     - 1.563978 ns
      - at most 4
      - schematic
    * - delay
      - ss_fast_passives
-     - 99.0 ns
+     - 1.820309 ns
      - at most 4
      - schematic
    * - delay
      - ss_hot_high_core
-     - 99.0 ns
+     - 2.193333 ns
      - at most 4
      - schematic
    * - fold_branch_current
      - ff_hot_low
-     - 2.63 uA
+     - 2.75 uA
      - at least 1
      - schematic
    * - fold_branch_current
      - ff_slow_passives
-     - 2.517 uA
+     - 2.607 uA
      - at least 1
      - schematic
    * - fold_branch_current
      - ss_cold_high
-     - 2.317 uA
+     - 2.351 uA
      - at least 1
      - schematic
    * - fold_branch_current
      - ss_fast_passives
-     - 2.318 uA
+     - 2.375 uA
      - at least 1
      - schematic
    * - fold_branch_current
      - ss_hot_high_core
-     - 2.737 uA
+     - 2.828 uA
      - at least 1
      - schematic
    * - gm_flatness
      - ff_hot_low
-     - 15.075 %
+     - 11.288 %
      - at most 20
      - schematic
    * - gm_flatness
      - ff_slow_passives
-     - 9.754 %
+     - 9.889 %
      - at most 20
      - schematic
    * - gm_flatness
      - ss_cold_high
-     - 10.981 %
+     - 10.766 %
      - at most 20
      - schematic
    * - gm_flatness
      - ss_fast_passives
-     - 9.848 %
+     - 9.847 %
      - at most 20
      - schematic
    * - gm_flatness
      - ss_hot_high_core
-     - 12.718 %
+     - 10.289 %
      - at most 20
      - schematic
    * - headroom
      - ff_hot_low
-     - 0.253 V
+     - 0.3501 V
      - at least 0.1
      - schematic
    * - headroom
      - ff_slow_passives
-     - 0.2315 V
+     - 0.2671 V
      - at least 0.1
      - schematic
    * - headroom
      - ss_cold_high
-     - 0.1944 V
+     - 0.241 V
      - at least 0.1
      - schematic
    * - headroom
      - ss_fast_passives
-     - 0.2087 V
+     - 0.3045 V
      - at least 0.1
      - schematic
    * - headroom
      - ss_hot_high_core
-     - 0.2286 V
+     - 0.3166 V
      - at least 0.1
      - schematic
    * - output_cm_spread
      - ff_hot_low
-     - 50.18 mV
+     - 51.94 mV
      - at most 100
      - schematic
    * - output_cm_spread
      - ff_slow_passives
-     - 46.53 mV
+     - 47.17 mV
      - at most 100
      - schematic
    * - output_cm_spread
      - ss_cold_high
-     - 41.13 mV
+     - 40.34 mV
      - at most 100
      - schematic
    * - output_cm_spread
      - ss_fast_passives
-     - 49.36 mV
+     - 44.37 mV
      - at most 100
      - schematic
    * - output_cm_spread
      - ss_hot_high_core
-     - 62.32 mV
+     - 57.79 mV
      - at most 100
      - schematic
    * - return_current
      - ff_hot_low
-     - 2.553 uA
+     - 2.555 uA
      - at least 1
      - schematic
    * - return_current
      - ff_slow_passives
-     - 2.411 uA
+     - 2.413 uA
      - at least 1
      - schematic
    * - return_current
      - ss_cold_high
-     - 2.233 uA
+     - 2.235 uA
      - at least 1
      - schematic
    * - return_current
      - ss_fast_passives
-     - 2.219 uA
+     - 2.22 uA
      - at least 1
      - schematic
    * - return_current
      - ss_hot_high_core
-     - 2.611 uA
+     - 2.612 uA
      - at least 1
      - schematic
    * - sampling_error
      - ff_hot_low
-     - 30.597 mV
+     - 18.716 mV
      - at most 40.6
      - schematic
    * - sampling_error
      - ff_slow_passives
-     - 29.981 mV
+     - 21.032 mV
      - at most 40.6
      - schematic
    * - sampling_error
      - ss_cold_high
-     - 33.279 mV
+     - 23.586 mV
      - at most 40.6
      - schematic
    * - sampling_error
      - ss_fast_passives
-     - 28.915 mV
+     - 21.84 mV
      - at most 40.6
      - schematic
    * - sampling_error
      - ss_hot_high_core
-     - 35.102 mV
+     - 24.086 mV
      - at most 40.6
      - schematic
    * - sampling_skew
      - ff_hot_low
-     - 253.58 ps
+     - 245.61 ps
      - at most 225
      - schematic
    * - sampling_skew
      - ff_slow_passives
-     - 120.06 ps
+     - 110.66 ps
      - at most 225
      - schematic
    * - sampling_skew
      - ss_cold_high
-     - 131.38 ps
+     - 111.44 ps
      - at most 225
      - schematic
    * - sampling_skew
      - ss_fast_passives
-     - 257.03 ps
+     - 257.42 ps
      - at most 225
      - schematic
    * - sampling_skew
      - ss_hot_high_core
-     - 254.63 ps
+     - 217.11 ps
      - at most 225
      - schematic
    * - tail_headroom
