@@ -1,6 +1,13 @@
 remtap comparator offset at the lowest, middle and highest taps
 .include cells/remtap_comparator.spice
 
+* KLU is used as in the delay bench, because a sample took 118 s with the
+* default sparse solver and 42 s with KLU. A 1 Tohm shunt on every node lets
+* the operating point of the preamp-only sweep converge, where gmin stepping
+* found an inner node of an extracted load resistor singular in two of the 30
+* samples at tt.
+.option klu rshunt=1e12
+
 .param low=0 mid=0 high=0
 
 * supplies and reference current
