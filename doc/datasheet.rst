@@ -15,7 +15,8 @@ Every figure below names the run that made it and whether it comes from the
 model, the schematic or the extracted layout. "CI run" means the run of
 ``bash .ci/run`` on a clean clone that the README's results table records.
 Figures marked ``make datasheet-runs`` come from that target's ``signoff
-sim`` commands, run outside CI on the same circuits.
+sim`` commands, run outside CI on commit 3a6b633, whose circuits are those of
+the CI run.
 The comparator unit (preamp and latch) is drawn in Magic, and every run
 simulates its extraction (capacitance only). The ladder, bias generator and
 clock buffer are schematics with junction areas and estimated wire loads.
@@ -122,16 +123,16 @@ Timing
      - Figure
      - Run
    * - clock to latch output at 2 mV overdrive, worst tap and step
-     - 0.77 ns (ff_cold) to 1.49 ns (ss_hot)
+     - 1.25 ns (ff_cold) to 2.27 ns (ss_hot)
      - delay bench, CI run, extracted unit
-   * - spread of the sampling delays under the full-scale sine
-     - 189 ps (ff_cold) to 331 ps (ss_hot)
+   * - spread of the taps' mean sampling delays under the full-scale sine
+     - 115 ps (ff_cold) to 217 ps (ss_hot)
      - skew bench, CI run, extracted unit
    * - latency from the sampling edge to the registered code
      - 1.5 clock periods
      - by design, the ramp and the model read the code there
    * - wake-up from the arrival of ibias to the first right code
-     - 600 ns at tt, 500 ns at ss_cold
+     - 620 ns at tt, 540 ns at ss_cold
      - wake-up bench, ``make datasheet-runs``, extracted unit
    * - encoder setup and hold slack at the slow and fast corners, 20 ns
        clock, 5 % derate
@@ -179,73 +180,88 @@ from the CI run unless its source names ``make datasheet-runs``.
      - design
    * - preamp gm at avdd/2
      -
-     - 55.0 uS
-     - 57.2 uS
-     - 44.5 uS
-     - 66.4 uS
+     - 73.3 uS
+     - 80.9 uS
+     - 61.6 uS
+     - 85.5 uS
      - gm bench, extracted preamp
    * - gm deviation, common mode 0.2 V to 2.8 V
      - at most 20 %
+     - 9.9 %
+     - 10.2 %
      - 10.3 %
-     - 13.1 %
-     - 8.9 %
-     - 8.1 %
+     - 10.6 %
      - gm bench, extracted preamp
    * - preamp output common-mode spread
-     - at most 100 mV (design target)
-     - 82 mV
-     - 97 mV
-     - 108 mV
-     - 31 mV
+     - at most 100 mV (own row)
+     - 45.7 mV
+     - 42.8 mV
+     - 57.8 mV
+     - 35.6 mV
+   * - least Vds minus Vdsat of the fold sinks and cascodes, mirrors and
+       output cascodes, common mode 0.2 V to 2.8 V
+     - at least 0.1 V (own row)
+     - 0.29 V
+     - 0.23 V
+     - 0.32 V
+     - 0.29 V
      - gm bench, extracted preamp
    * - overlap of the NMOS and PMOS input windows
      - at least 0.15 V (design target)
-     - 0.72 V
-     - 0.36 V
-     - 0.22 V
-     - 1.20 V
+     - 0.70 V
+     - 0.34 V
+     - 0.21 V
+     - 1.19 V
      - gm bench, extracted preamp
    * - offset sigma at taps 1, 8 and 15, 30 samples
-     - at most 15 mV
-     - 9.9, 10.2, 9.1 mV
+     - at most 15 mV (ss_hot own row, 8 mV target)
+     - 6.8, 7.6, 8.7 mV
      -
-     -
+     - 6.4, 8.7, 10.6 mV
      -
      - offset bench, extracted unit
-   * - clock to latch output at 2 mV overdrive, worst tap
+   * - clock to latch output at 2 mV overdrive, worst tap and step, rail
+       steps included
      - at most 4 ns
-     - 1.03 ns
-     - 1.14 ns
-     - 1.49 ns
-     - 0.77 ns
+     - 1.60 ns
+     - 1.53 ns
+     - 2.27 ns
+     - 1.25 ns
      - delay bench, extracted unit
    * - spread of the latch delays over the taps
      -
-     - 14 ps
-     - 17 ps
-     - 51 ps
-     - 11 ps
+     - 115 ps
+     - 95 ps
+     - 52 ps
+     - 33 ps
      - delay bench, extracted unit
-   * - spread of the sampling delays under the full-scale sine
-     - at most 225 ps (design target)
-     - 199 ps
-     - 238 ps
-     - 331 ps
-     - 189 ps
+   * - spread of the taps' mean sampling delays under the full-scale sine
+     - at most 225 ps (own row)
+     - 156 ps
+     - 122 ps
+     - 217 ps
+     - 115 ps
+     - skew bench, extracted unit
+   * - sampling error from those delays at each tap's slope
+     - at most 40.6 mV (own row)
+     - 23.1 mV
+     - 22.7 mV
+     - 24.1 mV
+     - 26.5 mV
      - skew bench, extracted unit
    * - largest sampling delay
      -
-     - 1.34 ns
-     - 1.38 ns
-     - 1.53 ns
-     - 1.24 ns
+     - 1.90 ns
+     - 1.85 ns
+     - 2.18 ns
+     - 1.69 ns
      - skew bench, extracted unit
    * - largest tap motion under that sine
      -
-     - 13.8 mV
      - 13.1 mV
-     - 14.1 mV
      - 13.0 mV
+     - 13.8 mV
+     - 12.2 mV
      - skew bench, extracted unit
    * - missing codes on the ramp at 50 MS/s
      - 0
@@ -277,22 +293,22 @@ from the CI run unless its source names ``make datasheet-runs``.
      - metastability bench, extracted unit
    * - power at 50 MS/s, ladder and reference current included
      - at most 12 mW at tt
-     - 10.46 mW
-     - 9.32 mW
-     - 9.35 mW
-     - 11.66 mW
+     - 9.61 mW
+     - 8.57 mW
+     - 8.66 mW
+     - 10.65 mW
      - ramp, extracted unit
    * - input-referred noise, tap 8 (estimate)
      -
-     - 788 uV
-     - 635 uV
-     - 944 uV
-     - 662 uV
+     - 615 uV
+     - 484 uV
+     - 730 uV
+     - 519 uV
      - noise bench, ``make datasheet-runs``, extracted preamp
    * - wake-up from the bias current to the first right code
      -
-     - 600 ns
-     - 500 ns
+     - 620 ns
+     - 540 ns
      -
      -
      - wake-up bench, ``make datasheet-runs``, extracted unit
@@ -306,15 +322,14 @@ from the CI run unless its source names ``make datasheet-runs``.
    * - SNDR on the model, least of 4 mismatch samples
      - at least 23 dB (24.5 dB stretch)
      -
-     - 25.35 dB
-     - 25.28 dB
+     - 25.29 dB
+     - 25.07 dB
      -
      - model bench
 
 The ramp steps the input by 1/16 LSB, so a DNL of 0 LSB means that every
 code is exactly 16 steps wide, and a model error of 0.063 LSB is one step at
-one transition. The spread of the sampling delays misses its target at the
-two slow corners (see Not signed off).
+one transition.
 
 Error budget
 ------------
@@ -331,7 +346,8 @@ among comparator offset, ladder mismatch and tap-to-tap delay skew.
      - Run
    * - comparator offset, two comparators a code width
      - 0.39 LSB
-     - 0.27 LSB (sigma 10.2 mV, the worst tap)
+     - 0.23 LSB at tt (sigma 8.7 mV, the worst tap), 0.28 LSB at ss_hot
+       (10.6 mV)
      - offset bench, CI run, extracted unit
    * - ladder mismatch
      - 0.05 LSB
@@ -339,17 +355,16 @@ among comparator offset, ladder mismatch and tap-to-tap delay skew.
      - ladder bench, 30 samples, ``make datasheet-runs``, schematic
    * - tap-to-tap sampling skew at 0.18 V/ns
      - 0.25 LSB (225 ps)
-     - 0.22 LSB at tt (199 ps), 0.37 LSB at ss_hot (331 ps)
+     - 0.17 LSB at tt (156 ps), 0.24 LSB at ss_hot (217 ps)
      - skew bench, CI run, extracted unit
    * - root sum of squares
      - 0.5 LSB
-     - 0.35 LSB at tt, 0.46 LSB at ss_hot
+     - 0.29 LSB at tt, 0.37 LSB at ss_hot
      -
 
 The skew is taken at the sine's steepest slope, at tap 8, although the
 taps with the largest delays are the outer ones, where the slope is 0.068
-V/ns. The share is therefore an upper bound. At ss_hot the skew takes more
-than its allowance, and the offset's margin keeps the sum within half an LSB.
+V/ns. The share is therefore an upper bound.
 
 Power by block
 --------------
@@ -370,19 +385,19 @@ in the flow bench's final report, at the default switching activity.
    * - ladder (2.6 V across 2 kohm)
      - 3.27 mW
    * - 15 preamps
-     - 6.14 mW
+     - 4.98 mW
    * - 15 latches, SR latches and down-shift inverters
-     - 0.52 mW
+     - 0.67 mW
    * - bias generator, reference current included
-     - 0.17 mW
+     - 0.26 mW
    * - clock buffer
-     - 0.39 mW
+     - 0.46 mW
    * - analog total
-     - 10.49 mW
+     - 9.64 mW
    * - encoder (OpenSTA estimate, slow and fast Liberty)
      - 57 uW, 86 uW
 
-The ramp's figure at tt (10.46 mW) includes every supply, both references and
+The ramp's figure at tt (9.61 mW) includes every supply, both references and
 the reference current over whole clock periods of the ramp. The ladder takes a
 third of the power because its resistance was cut to a quarter of the plan's
 to hold down the ladder's kick (Design failures, The ladder's kick).
@@ -407,20 +422,20 @@ tap. The latch's own noise during regeneration is not in the figure.
      - ss_hot
      - ff_cold
    * - 1 (0.3625 V)
-     - 813 uV
-     - 684 uV
-     - 953 uV
-     - 694 uV
+     - 568 uV
+     - 456 uV
+     - 655 uV
+     - 492 uV
    * - 8 (1.5 V)
-     - 788 uV
-     - 635 uV
-     - 944 uV
-     - 662 uV
+     - 615 uV
+     - 484 uV
+     - 730 uV
+     - 519 uV
    * - 15 (2.6375 V)
-     - 712 uV
-     - 592 uV
-     - 905 uV
-     - 664 uV
+     - 596 uV
+     - 518 uV
+     - 811 uV
+     - 522 uV
 
 At under 1 mV rms the noise is a tenth of the offset sigma and under 0.6 % of
 an LSB.
@@ -447,12 +462,12 @@ clock held low. The latch's own offset is not in the levels. The offset bench
 measures its share on the same samples. Beside each unit's trip point it
 finds, with the clock held low, the input at which that unit's preamp outputs
 cross, and prints the difference as the latch's part referred to the input.
-At ss_hot over 30 samples (``signoff sim``, schematic, 20 kohm drain
-resistors) the preamp-only levels spread by 5.0, 5.4 and 6.4 mV and the whole
-comparator by 7.0, 6.0 and 6.4 mV at taps 1, 8 and 15, and the latch's part
-by 3.7, 3.6 and 2.9 mV. The two parts are correlated through the preamp's
-gain, so they do not add in quadrature exactly. The model's levels are
-therefore narrower than the mismatch run's by up to a third.
+In the CI run at ss_hot over 30 samples the preamp-only levels spread by
+5.7, 7.0 and 9.5 mV and the whole comparator by 6.4, 8.7 and 10.6 mV at taps
+1, 8 and 15, and the latch's part by 3.8, 4.5 and 4.1 mV. The two parts are
+correlated through the preamp's gain, so they do not add in quadrature
+exactly. The model's levels are therefore narrower than the mismatch run's
+by up to a fifth.
 
 .. list-table::
    :header-rows: 1
@@ -463,19 +478,19 @@ therefore narrower than the mismatch run's by up to a third.
      - Run
    * - SNDR, four mismatch samples each
      - at least 23 dB (24.5 dB stretch)
-     - 25.35 to 25.60 dB at ss_cold, 25.28 to 25.55 dB at ss_hot
+     - 25.29 to 25.55 dB at ss_cold, 25.07 to 25.45 dB at ss_hot
      - model bench, CI run
    * - ENOB
      -
-     - 3.91 to 3.96 bits
+     - 3.87 to 3.98 bits
      - model bench, CI run
    * - SFDR
      -
-     - 33.5 to 36.9 dB
+     - 35.7 to 37.5 dB
      - model bench, CI run
    * - SNDR, nominal tt
      -
-     - 25.78 dB
+     - 25.70 dB
      - model bench, CI run
    * - codes missing from the sine record at tt
      - 0 (design target)
@@ -513,12 +528,12 @@ bench therefore also runs the model on the input advanced by a common delay of
      - Codes that differ at that delay
    * - tt
      - 25 of 64, each by one code
-     - 450 ps
+     - 600 ps
      - 1 of 64, by one code
    * - ss_hot
-     - 30 of 64, each by one code
-     - 625 ps
-     - 0 of 64
+     - 35 of 64, each by one code
+     - 750 ps
+     - 1 of 64, by one code
 
 So each tap's own delays in the model agree with the transistors once the
 common delay of the clock path is added. A common delay shifts the whole
@@ -529,19 +544,24 @@ instant at the clock edge.
    :width: 80%
 
    Output spectrum of the model at ss_hot, first mismatch sample of the CI
-   run, 1024 samples (25.39 dB SNDR).
+   run, 1024 samples (25.45 dB SNDR).
 
 Logic
 -----
 
 The encoder (``rtl/remtap_encoder.sv``) is synthesisable SystemVerilog. Its
-self-checking bench runs in Verilator and in Icarus Verilog. It sends the
-clean thermometer codes 0 to 15, every single bubble and every single sparkle
-that the vote must remove, the 14 cases of a zero just below the top one, and
-4000 random words from a fixed seed, and checks each registered code two
-falling edges later against a reference written in the bench. The reset test
-in Icarus holds rst_n low from time 0 with the clock and inputs unknown,
-starts them, releases reset and checks every output bit on eight cycles.
+self-checking bench runs in Verilator and in Icarus Verilog and drives the
+encoder through the real-number model. It gives the model each unit's level
+and delays and a real-number input that holds one value in each 0.25 ns cell
+before a clock edge, so the bench knows which value each unit sees and so
+the code expected. With levels and delays chosen to make the units read a
+given word it sends the clean thermometer codes, every single bubble and
+sparkle that the vote must remove, and 4000 random words from a fixed seed,
+and then a sampled sine, and checks each registered code against a reference
+written in the bench. The CI run made 5267 checks, 4330 of them on words that
+are not thermometer codes. The reset test in Icarus holds rst_n low from time
+0 with the clock and inputs unknown, starts them, releases reset and checks
+every output bit on eight cycles.
 
 The flow bench takes the encoder through the kit's stock OpenROAD flow on
 sg13g2_stdcell, synthesised by Yosys with its built-in read_slang, with a
@@ -556,7 +576,7 @@ budgets.
    * - Figure
      - Limit
      - Value
-   * - encoder bench failures, Verilator and Icarus, 4214 checks each
+   * - encoder bench failures, Verilator and Icarus, 5267 checks each
      - 0
      - 0
    * - output bits unknown after reset, Icarus
@@ -610,26 +630,24 @@ The last CI run ended ``SIGNOFF OPEN``, because one row of the project's own
 is missed. The items below are what is not signed off, and
 ``signoff/pending`` lists the open ones.
 
-* The spread of the sampling delays is 238 ps at ss_cold and 331 ps at
-  ss_hot against the 225 ps that the error budget gives the skew. Three
-  values of the NMOS path's delay resistor were tried on the extracted unit
-  (Design failures, Sampling skew on the extracted unit). What is left at the
-  slow corners is the longer delay of the drawn preamp, and a faster preamp
-  would have to mend it. The budget above still closes within half an LSB.
-* At three crossings of the specification's ranges (fast MOS with slow
-  passives, ss at -40 C with avdd at 3.6 V, and ss at 105 C with the core at
-  1.32 V) the spread reached 226 to 301 ps on the schematic, because the
-  delay resistor is a passive and the path that it balances runs through an
-  hv PMOS mirror (``doc/crossings.rst``).
-* The project's own measurement of the LU.b and wide-metal rules runs in
-  ``make test`` and not in ``signoff run``, which refuses a bench that reads
-  only the GDS.
+* The main pairs' tail sources and cascodes keep less than 0.1 V of Vds minus
+  Vdsat where their pair still carries 90 % of its current, -0.27 V at worst
+  (MP1C at ss_hot). A pair's current falls only once its tail has left
+  saturation, so the rule as written fails by design there, and three trials
+  moved the figure the wrong way (Design failures, Tail sources below the
+  headroom rule).
+* At two crossings of the specification's ranges, both with fast passives,
+  the spread of the sampling delays is 246 and 257 ps against 225 ps, while
+  the sampling error holds at every crossing (``doc/crossings.rst``). The
+  drain resistor is a passive, and the path that it balances runs through an
+  hv PMOS mirror.
+* The offset sigma at the middle tap at ss_hot is 8.7 mV against the
+  design target of 8 mV, a stretch row. The lower load that settles a rail
+  step raises the latch's share.
 * The ladder, the bias generator and the clock buffer are not drawn. They
   are simulated as schematics with junction areas and estimated wire loads.
-* The planted starved-fold fault undersizes both fold sinks, since the
-  layout draws them as mirror images, and not one branch alone.
 * The model's levels leave out the latch's own offset, whose share is
-  estimated above. The model decides at the clock source's edge, which the
+  stated above. The model decides at the clock source's edge, which the
   sine bench shows the latches to follow by a delay common to every tap.
 * The input-referred noise is an estimate from ``.noise`` and leaves out the
   latch's regeneration.

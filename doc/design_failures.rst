@@ -649,3 +649,24 @@ The lower load costs gain, from 3.5 to 2.7 at ss_hot, which raises the
 latch's share of the offset. The offset bench with 10 kohm drain resistors
 gave 7.7, 6.9 and 9.4 mV at tt and 8.3, 7.1 and 10.9 mV at ss_hot (30
 samples, taps 1, 8 and 15).
+
+CI time and the offset bench on the 18 kohm design
+--------------------------------------------------
+
+The first clean run of ``.ci/run`` with the wider mirror took 286
+CPU-minutes and failed, because two of the 30 offset samples at tt lost the
+operating point of the preamp-only sweep. Gmin stepping found an inner node of
+an extracted load resistor singular, the same fault that the unit delay bench
+had met at ss_cold. The offset bench also took 118 s a sample with the default
+sparse solver, twice as long as on the earlier design, and its 60 samples at
+tt and ss_hot took about 118 of the 286 CPU-minutes. The offset bench now has
+a 1 Tohm shunt on every node, as the unit delay bench has, and uses KLU, as the
+delay bench does. Both failing samples then converged, and a sample took 42 s.
+The delay bench now searches its trip points over +/-10 mV in 8 halvings
+instead of +/-40 mV in 10, the same resolution of 0.08 mV, and steps its
+inputs with a largest step of 50 ps instead of 20 ps. At ss_hot the two
+changes left every decision as it was, moved the worst delay by 18 ps and cut
+the bench's CPU time from 530 s to 411 s. On the first tt sample the solver
+alone moved one trip point by 2.6 mV and left the other two as they were, so
+the offset figures of the runs before and after the change are not sample for
+sample the same.
