@@ -569,6 +569,20 @@ pair-current rule on a DC sweep:
 None of them moved the figure toward the limit, and the repaired design is
 kept. The third pairs' tails keep 0.08 to 0.2 V where their pairs conduct.
 
+The rule itself was wrong. A pair turns off near its rail because its tail
+leaves saturation, the cascode first, so no design can hold a tail to a
+margin wherever its pair still carries 90 %. The rule is now on the tail
+sources alone (MN1S, MN3S, MP1S and MP3S), over the common mode where their
+own cascode is saturated, because there the source's Vds is set by the
+cascode line. Read that way the NMOS sources kept only 61 mV at ss_hot and
+77 mV at tt and ss_cold. MNBC was narrowed from 1.8 to 1.4 um, which raises
+vbnc by 59 mV to 1.135 V and the main NMOS tail node by 48 mV at tt (body
+effect takes the rest). The gm bench then gave 0.114, 0.102, 0.117 and
+0.113 V at tt, ss_cold, ss_hot and ff_cold, each now at MP1S, and 0.102 to
+0.127 V at the five crossings. gm flatness moved by less than 0.1 %, and
+the common-mode window where both main tails are saturated narrowed from
+0.21 to 0.13 V at ss_hot.
+
 Rail steps on the extracted unit
 --------------------------------
 

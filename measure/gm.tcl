@@ -1,17 +1,17 @@
 namespace eval gm {
     namespace export read_sweep flatness read_table margins least_current window
 
-    # device groups of the headroom rule; a tail counts only where the pair
-    # that it feeds carries at least 90% of its largest current
+    # Device groups of the headroom rule. A tail source counts only where its
+    # own cascode is saturated, because a pair turns off near its rail by its
+    # tail leaving saturation, the cascode first.
     variable groups {
         fold {mnfp mnfn mncp mncn}
         mirror {mprp mpmp mprn mpmn}
         cascode {mpop mpon}
-        tail {mn1s mn1c mn3s mn3c mp1s mp1c mp3s mp3c}
+        tail_source {mn1s mn3s mp1s mp3s}
     }
-    variable pair_of {
-        mn1s {mn1 mn2} mn1c {mn1 mn2} mn3s {mn3 mn4} mn3c {mn3 mn4}
-        mp1s {mp1 mp2} mp1c {mp1 mp2} mp3s {mp3 mp4} mp3c {mp3 mp4}
+    variable cascode_of {
+        mn1s mn1c mn3s mn3c mp1s mp1c mp3s mp3c
     }
 }
 
@@ -137,7 +137,7 @@ proc gm::column {table name} {
 # least Vds minus Vdsat of each group, with its device and common mode
 proc gm::margins {table} {
     variable groups
-    variable pair_of
+    variable cascode_of
     set common [column $table v-sweep]
     set result [dict create]
     foreach {group devices} $groups {
@@ -146,15 +146,9 @@ proc gm::margins {table} {
         foreach device $devices {
             set margin [column $table margin_$device]
             set counted {}
-            if {[dict exists $pair_of $device]} {
-                set pair {}
-                foreach a [column $table current_[lindex [dict get $pair_of $device] 0]] \
-                        b [column $table current_[lindex [dict get $pair_of $device] 1]] {
-                    lappend pair [expr {$a + $b}]
-                }
-                set largest [tcl::mathfunc::max {*}$pair]
-                foreach current $pair {
-                    lappend counted [expr {$current >= 0.9 * $largest}]
+            if {[dict exists $cascode_of $device]} {
+                foreach cascode [column $table margin_[dict get $cascode_of $device]] {
+                    lappend counted [expr {$cascode >= 0}]
                 }
             } else {
                 set counted [lrepeat [llength $margin] 1]
@@ -247,8 +241,8 @@ if {[info exists argv0] && [file tail $argv0] eq "gm.tcl"} {
     dict for {group entry} [gm::margins $devices] {
         lassign $entry margin device common
         puts "margin_${group}_v = [format %.4f $margin]"
-        puts "least $group margin at [string toupper $device], common mode [format %.2f $common] V"
-        if {$group ne "tail"} {
+        puts "least [string map {_ " "} $group] margin at [string toupper $device], common mode [format %.2f $common] V"
+        if {$group ne "tail_source"} {
             set least [expr {min($least, $margin)}]
         }
     }

@@ -185,7 +185,7 @@ test gm-command-10 {the command prints the bench figures} -body {
     "margin_fold_v = 0.1500" "least fold margin at MNCN, common mode 2.80 V"
     "margin_mirror_v = 0.1200" "least mirror margin at MPMP, common mode 0.20 V"
     "margin_cascode_v = 0.3000" "least cascode margin at MPON, common mode 1.00 V"
-    "margin_tail_v = 0.1100" "least tail margin at MN1S, common mode 1.00 V"
+    "margin_tail_source_v = -0.5000" "least tail source margin at MP3S, common mode 2.80 V"
     "margin_summing_v = 0.1200" "window_overlap_v = 1.000"
     "branch_min_ua = 3.400" "least branch current at full drive in branch_p, common mode 2.80 V"
     "return_min_ua = 3.100" "least return current at full drive in return_p, common mode 2.00 V"} \n]
@@ -216,9 +216,9 @@ proc device_table {changes} {
 }
 
 test gm-margins-12 {each group's least margin with its device and common mode} -body {
-    set result [gm::margins [device_table {margin_mnfn 2 0.21 margin_mpmn 0 0.13 margin_mpop 3 0.4 margin_mp3c 1 0.2}]]
-    list [dict get $result fold] [dict get $result mirror] [dict get $result cascode] [dict get $result tail]
-} -result {{0.21 mnfn 2.0} {0.13 mpmn 0.2} {0.4 mpop 2.8} {0.2 mp3c 1.0}}
+    set result [gm::margins [device_table {margin_mnfn 2 0.21 margin_mpmn 0 0.13 margin_mpop 3 0.4 margin_mp3s 1 0.2}]]
+    list [dict get $result fold] [dict get $result mirror] [dict get $result cascode] [dict get $result tail_source]
+} -result {{0.21 mnfn 2.0} {0.13 mpmn 0.2} {0.4 mpop 2.8} {0.2 mp3s 1.0}}
 
 test gm-margins-order-13 {the smaller margin wins whichever device holds it} -body {
     set first [gm::margins [device_table {margin_mnfp 1 0.2 margin_mncn 1 0.3}]]
@@ -226,11 +226,11 @@ test gm-margins-order-13 {the smaller margin wins whichever device holds it} -bo
     list [dict get $first fold] [dict get $second fold]
 } -result {{0.2 mnfp 1.0} {0.2 mncn 1.0}}
 
-test gm-margins-tail-14 {a tail counts only where its pair carries 90 percent} -body {
-    set table [device_table {current_mn3 0 4.4 current_mn4 0 4.4 margin_mn3s 0 -0.3
-        current_mn3 1 4.6 current_mn4 1 4.6 margin_mn3c 1 0.05}]
-    dict get [gm::margins $table] tail
-} -result {0.05 mn3c 1.0}
+test gm-margins-tail-14 {a tail source counts only where its own cascode is saturated} -body {
+    set table [device_table {margin_mn3s 0 -0.3 margin_mn3c 0 -0.01
+        margin_mn3s 1 0.05 margin_mn3c 1 0 margin_mp1c 2 -0.2}]
+    dict get [gm::margins $table] tail_source
+} -result {0.05 mn3s 1.0}
 
 test gm-margins-missing-15 {a missing device column fails} -body {
     gm::margins [dict remove [device_table {}] margin_mpon]
