@@ -419,7 +419,7 @@ file mkdir build/layout
 cd build/layout
 file delete {*}[glob -nocomplain *.mag *.gds]
 
-# ---------------------------------------------------------------- preamp
+# preamp
 # Column A (x 0): the pairs and their tails, PMOS above NMOS, the steering
 # pairs' rows facing the channel between the types. Quads are two rows of
 # mirror images with the halves swapped.
@@ -541,7 +541,7 @@ foreach b $resistors {
 property MASKHINTS_EXTBLOCK [join [lmap v [list [expr {[lindex $r 0] - 0.3}] [expr {[lindex $r 1] - 0.3}] \
     [expr {[lindex $r 2] + 0.3}] [expr {[lindex $r 3] + 0.3}]] {snap $v}]]
 
-# ----------------------------------------------------------------- latch
+# latch
 # The StrongARM in the analog ring: the tail and the NAND's NMOS, the input
 # and cross-coupled NMOS quads, the resets and the cross-coupled PMOS quad,
 # the NAND's PMOS. In every channel the two halves of a pair stand in
@@ -604,7 +604,7 @@ pair xn,-2.4 xp,2.4
 pair inp,-8.4 inn,8.4
 trunks remtap_latch
 
-# ------------------------------------------------------------------ unit
+# unit
 load remtap_comparator
 box values 0 0 0 0
 getcell remtap_preamp child 0 0 parent 0 0
