@@ -9,7 +9,7 @@ set netlist [environment SIGNOFF_NETLIST]
 set folder [environment SIGNOFF_DIR]
 set rate [environment SIGNOFF_FS_MHZ 50]
 
-# ramp of 240 steps of about 1/16 LSB from 0.28 V to 2.72 V
+# ramp grid of 240 steps of about 1/16 LSB from 0.28 V to 2.72 V
 set first 0.28
 set last 2.72
 set steps 240
@@ -17,17 +17,38 @@ set warmup 3
 set period [expr {1e-6 / $rate}]
 set step_volts [expr {($last - $first) / $steps}]
 
-# Run the ramp as two overlapping pieces, because more pieces beside the other
-# benches contend for the cores and cost more CPU. Each piece after the first
-# starts four steps early, so that its first recorded decision follows a small
-# step as on the whole ramp.
-set pieces 2
-set lead 4
+# Above 50 MS/s only missing codes are judged, which 1/8 LSB settles, so
+# every second step of the grid is taken.
+set stride [expr {$rate > 50 ? 2 : 1}]
 
-# Decision n of a piece happens at the rising edge period/2 + n*period. Each
-# level is applied a quarter period before its edge, the thermometer is
-# captured on the next falling edge and the code registered one period later,
-# so the code of sample j is read 1.75 periods after its decision.
+# The ramp is stepped only within 0.4 LSB of each nominal transition and
+# jumps between those windows. A transition found outside its window makes
+# the DNL a whole LSB, so the check is never weaker than the whole ramp's.
+set lsb 0.1625
+set nominal {}
+for {set k 1} {$k <= 15} {incr k} {
+    lappend nominal [expr {0.2 + $k * $lsb}]
+}
+set windows {}
+foreach indices [dnl::window_samples $first [expr {$stride * $step_volts}] [expr {$steps / $stride}] \
+        $nominal [expr {0.4 * $lsb}]] {
+    set grid {}
+    foreach j $indices {
+        lappend grid [expr {$stride * $j}]
+    }
+    lappend windows $grid
+}
+
+# Run the ramp as two pieces, because more pieces beside the other benches
+# contend for the cores and cost more CPU. Each piece starts with its own
+# warm-up at its first level.
+set pieces [list [lrange $windows 0 7] [lrange $windows 8 end]]
+
+# Decision i of a piece happens at the rising edge period/2 + (warmup + i) *
+# period. Each level is applied a quarter period before its edge, the
+# thermometer is captured on the next falling edge and the code registered
+# one period later, so the code of a sample is read 1.75 periods after its
+# decision.
 proc edge {n} {
     return [expr {$::period / 2.0 + $n * $::period}]
 }
@@ -35,26 +56,32 @@ proc level {j} {
     return [expr {$::first + $j * $::step_volts}]
 }
 
+# piecewise-linear staircase through the grid indices, with times in the
+# given unit
+proc staircase {sequence unit} {
+    set points [list 0 [format %.6f [level [lindex $sequence 0]]]]
+    for {set i 1} {$i < [llength $sequence]} {incr i} {
+        set change [expr {([edge [expr {$::warmup + $i}]] - $::period / 4.0) / $unit}]
+        lappend points [format %.6e $change] [format %.6f [level [lindex $sequence [expr {$i - 1}]]]]
+        lappend points [format %.6e [expr {$change + 1e-10 / $unit}]] [format %.6f [level [lindex $sequence $i]]]
+    }
+    return $points
+}
+
 file copy -force [file join $root build cosim remtap_encoder] [file join $folder remtap_encoder]
 cd $folder
 
 set runs {}
-for {set piece 0} {$piece < $pieces} {incr piece} {
-    set low [expr {$piece * $steps / $pieces}]
-    set high [expr {($piece + 1) * $steps / $pieces}]
-    set begin [expr {$piece == 0 ? 0 : $low - $lead}]
-    set count [expr {$high - $begin}]
-    set points [list 0 [format %.6f [level $begin]]]
-    for {set i 1} {$i <= $count} {incr i} {
-        set change [expr {[edge [expr {$warmup + $i}]] - $period / 4.0}]
-        lappend points [format %.6e $change] [format %.6f [level [expr {$begin + $i - 1}]]]
-        lappend points [format %.6e [expr {$change + 1e-10}]] [format %.6f [level [expr {$begin + $i}]]]
-    }
-    set stop [expr {[edge [expr {$warmup + $count}]] + 2.0 * $period}]
-    set deck [converter_deck $root $header $netlist $period [join $points " "] 10u $stop \
+set piece 0
+foreach piece_windows $pieces {
+    set sequence [concat {*}$piece_windows]
+    set count [llength $sequence]
+    set stop [expr {[edge [expr {$warmup + $count}]] + $period}]
+    set deck [converter_deck $root $header $netlist $period [join [staircase $sequence 1.0] " "] 10u $stop \
         [edge $warmup] [edge [expr {$warmup + $count}]] codes$piece.txt]
     write_file ramp$piece.sp $deck
-    lappend runs [dict create piece $piece low $low high $high begin $begin]
+    lappend runs [dict create piece $piece sequence $sequence]
+    incr piece
 }
 
 # model parameters beside the pieces
@@ -67,8 +94,6 @@ foreach run $runs {
 }
 set cpu [simulate [linsert $names end parameters]]
 
-set levels {}
-set codes {}
 set unknown_samples 0
 set time_points 0
 set energy 0.0
@@ -86,7 +111,7 @@ foreach run $runs {
         exit 1
     }
     incr time_points $points
-    set count [expr {$high - $begin}]
+    set count [llength $sequence]
     set energy [expr {$energy + $value(power_mw) * $count}]
     incr periods $count
     if {$value(vgs_max_v) > $vgs_max_v} {
@@ -95,34 +120,49 @@ foreach run $runs {
 
     # code record of this piece
     set piece_record [read_codes codes$piece.txt $env(SIGNOFF_VCORE)]
-    set from [expr {$piece == 0 ? $low : $low + 1}]
-    for {set j $from} {$j <= $high} {incr j} {
-        set i [expr {$j - $begin}]
+    for {set i 0} {$i < $count} {incr i} {
         set when [expr {[edge [expr {$warmup + $i}]] + 1.75 * $period}]
         lassign [code_at $piece_record $when] time code unknown
         incr unknown_samples $unknown
-        lappend levels [level $j]
-        lappend codes $code
+        set j [lindex $sequence $i]
+        set code_of($j) $code
         puts $record [format "%.6f %d" [level $j] $code]
     }
 }
 close $record
 
-set result [dnl::analyse $levels $codes 4]
+# the samples regrouped by window
+proc by_window {windows codes_name} {
+    upvar $codes_name code_of
+    set result {}
+    foreach window $windows {
+        set window_levels {}
+        set window_codes {}
+        foreach j $window {
+            lappend window_levels [level $j]
+            lappend window_codes $code_of($j)
+        }
+        lappend result [list $window_levels $window_codes]
+    }
+    return $result
+}
+set result [dnl::analyse_windows [by_window $windows code_of] 4]
 
-# the model on the same staircase, each level a quarter period before its edge
+# the model on the same windows, each level a quarter period before its edge
 write_parameters [read_file parameters.log] parameters.txt
-set points [list "0 [level 0]"]
-for {set j 1} {$j <= $steps} {incr j} {
-    set change [expr {1e9 * ([edge [expr {$j + 3}]] - $period / 4.0)}]
-    lappend points [format "%.4f %.6f" $change [level [expr {$j - 1}]]]
-    lappend points [format "%.4f %.6f" [expr {$change + 0.1}] [level $j]]
+set sequence [concat {*}$windows]
+set points {}
+foreach {time volts} [staircase $sequence 1e-9] {
+    lappend points [format "%.4f %s" $time $volts]
 }
 write_file staircase.txt [join $points \n]
 run_model $root [list +parameters=parameters.txt +codes=model_codes.txt \
-    +period_ns=[expr {1e9 * $period}] +pwl=staircase.txt +samples=[expr {$steps + 1}]]
-set model_codes [spectrum::read_record model_codes.txt [expr {$steps + 1}]]
-set model [dnl::analyse $levels $model_codes 4]
+    +period_ns=[expr {1e9 * $period}] +pwl=staircase.txt +samples=[llength $sequence]]
+set model_codes [spectrum::read_record model_codes.txt [llength $sequence]]
+foreach j $sequence code $model_codes {
+    set model_code_of($j) $code
+}
+set model [dnl::analyse_windows [by_window $windows model_code_of] 4]
 
 # A transition that one record has and the other lacks counts as a whole LSB.
 set model_error 0.0
@@ -137,6 +177,8 @@ foreach mine [dict get $model transitions] theirs [dict get $result transitions]
 }
 puts "missing_codes = [dict get $result missing_codes]"
 puts "dnl_max_lsb = [format %.4f [dict get $result dnl_max]]"
+puts "transitions_outside_windows = [llength [dict get $result outside]]"
+puts "samples = [llength $sequence]"
 puts "power_mw = [format %.4f [expr {$energy / $periods}]]"
 puts "vgs_max_v = $vgs_max_v"
 puts "model_error_lsb = [format %.4f $model_error]"

@@ -122,6 +122,86 @@ test dnl-wide-code-13 {a code too wide for the bits fails} -body {
     dnl::analyse {0.1 0.2 0.3} {0 16 3} 4
 } -returnCodes error -match glob -result {*does not fit*}
 
+# the ramp bench's windows of 0.4 LSB about each tap, cut from the whole ramp
+proc windowed {levels codes} {
+    set windows {}
+    foreach indices [dnl::window_samples 0.28 [expr {2.44 / 240.0}] 240 [ideal_edges] 0.065] {
+        set window_levels {}
+        set window_codes {}
+        foreach j $indices {
+            lappend window_levels [lindex $levels $j]
+            lappend window_codes [lindex $codes $j]
+        }
+        lappend windows [list $window_levels $window_codes]
+    }
+    return $windows
+}
+
+test dnl-window-samples-14 {windows of 0.4 LSB hold 13 samples about each tap} -body {
+    set windows [dnl::window_samples 0.28 [expr {2.44 / 240.0}] 240 [ideal_edges] 0.065]
+    set sizes {}
+    foreach window $windows {
+        lappend sizes [llength $window]
+    }
+    list [llength $windows] [lsort -unique $sizes] [lindex $windows 0 0] [lindex $windows 14 end]
+} -result {15 13 2 238}
+
+test dnl-window-overlap-15 {windows wider than half the tap spacing are refused} -body {
+    dnl::window_samples 0.28 [expr {2.44 / 240.0}] 240 [ideal_edges] 0.1
+} -returnCodes error -match glob -result {*overlaps the one below*}
+
+test dnl-windows-whole-16 {windowed transitions equal the whole ramp's} -body {
+    lassign [quantise [moved_edges 4 0.3]] levels codes
+    set whole [dnl::analyse $levels $codes 4]
+    set part [dnl::analyse_windows [windowed $levels $codes] 4]
+    set largest 0.0
+    foreach a [dict get $whole transitions] b [dict get $part transitions] {
+        set largest [expr {max($largest, abs($a - $b))}]
+    }
+    list [expr {$largest < 1e-9}] \
+        [expr {abs([dict get $part dnl_max] - 0.3) < 0.08}] [dict get $part missing_codes] \
+        [dict get $part outside]
+} -result {1 1 0 {}}
+
+test dnl-windows-order-17 {the larger of two errors wins whichever comes first} -body {
+    set edges [moved_edges 3 0.35]
+    lset edges 9 [expr {[lindex $edges 9] - 0.2 * 0.1625}]
+    set a [dnl::analyse_windows [windowed {*}[quantise $edges]] 4]
+    set edges [moved_edges 9 0.35]
+    lset edges 3 [expr {[lindex $edges 3] - 0.2 * 0.1625}]
+    set b [dnl::analyse_windows [windowed {*}[quantise $edges]] 4]
+    list [expr {abs([dict get $a dnl_max] - 0.35) < 0.08}] [expr {abs([dict get $b dnl_max] - 0.35) < 0.08}]
+} -result {1 1}
+
+test dnl-windows-outside-18 {a transition outside its window makes the DNL a whole LSB} -body {
+    set result [dnl::analyse_windows [windowed {*}[quantise [moved_edges 6 0.45]]] 4]
+    list [dict get $result outside] [dict get $result dnl_max] [lindex [dict get $result transitions] 6]
+} -result {7 1.0 {}}
+
+test dnl-windows-below-19 {a transition below its window is outside too, and a skipped code is missing} -body {
+    set edges [moved_edges 6 -0.45]
+    set below [dnl::analyse_windows [windowed {*}[quantise $edges]] 4]
+    set edges [moved_edges 6 1.0]
+    set skipped [dnl::analyse_windows [windowed {*}[quantise $edges]] 4]
+    list [dict get $below outside] [dict get $skipped outside] [dict get $skipped missing]
+} -result {7 {7 8} 7}
+
+test dnl-windows-count-20 {a wrong number of windows fails} -body {
+    dnl::analyse_windows [lrange [windowed {*}[quantise [ideal_edges]]] 0 13] 4
+} -returnCodes error -match glob -result {*need 15 windows*}
+
+test dnl-windows-order-21 {windows out of order fail} -body {
+    set windows [windowed {*}[quantise [ideal_edges]]]
+    set swapped [lreplace $windows 4 5 [lindex $windows 5] [lindex $windows 4]]
+    dnl::analyse_windows $swapped 4
+} -returnCodes error -match glob -result {*starts below the window before it*}
+
+test dnl-windows-short-22 {a window whose levels and codes differ in length fails} -body {
+    set windows [windowed {*}[quantise [ideal_edges]]]
+    lset windows 2 1 [lrange [lindex $windows 2 1] 1 end]
+    dnl::analyse_windows $windows 4
+} -returnCodes error -match glob -result {*need matching levels and codes*}
+
 # gm sweep with a bump at 0.5 V and a dip at 2.5 V
 proc sweep {bump dip} {
     set points {}
