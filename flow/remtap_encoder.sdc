@@ -12,8 +12,12 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -max 14.5 [get_ports {therm[*]}]
 set_input_delay -clock clk -min 9 [get_ports {therm[*]}]
 
-# half a period for the core on rst_n and code
+# half a period for the core on rst_n, code and ready
 set_input_delay -clock clk -max 10 [get_ports rst_n]
 set_input_delay -clock clk -min 0 [get_ports rst_n]
-set_output_delay -clock clk -max 10 [get_ports {code[*]}]
-set_output_delay -clock clk -min 0 [get_ports {code[*]}]
+set_output_delay -clock clk -max 10 [get_ports {code[*] ready}]
+set_output_delay -clock clk -min 0 [get_ports {code[*] ready}]
+
+# The bias detector is asynchronous to clk. It only clears the two flops of
+# the reset synchroniser, whose release they time themselves.
+set_false_path -from [get_ports bias_ok]

@@ -7,7 +7,10 @@ module remtap_model #(
 ) (
   input  logic       clk,
   input  logic       rst_n,
+  // the bias detector's level, high when the bias current is present
+  input  logic       bias_ok,
   input  real        vin,
+  output logic       ready,
   output logic [3:0] code
 );
 
@@ -84,10 +87,12 @@ module remtap_model #(
   assign clkd = ~clk;
 
   remtap_encoder encoder (
-    .clk   (clkd),
-    .rst_n (rst_n),
-    .therm (therm),
-    .code  (code)
+    .clk     (clkd),
+    .rst_n   (rst_n),
+    .bias_ok (bias_ok),
+    .therm   (therm),
+    .ready   (ready),
+    .code    (code)
   );
 
 endmodule

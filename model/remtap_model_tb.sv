@@ -3,16 +3,22 @@
 module remtap_model_tb;
 
   localparam longint WARMUP = 3;
+  // longest wait in periods for ready before the record starts
+  localparam longint READY_LIMIT = 4096;
   // step of the input grid in fs
   localparam longint GRID = 10000;
   localparam real    PI = 3.141592653589793;
 
   logic       clk;
   logic       rst_n;
+  logic       bias_ok;
   real        vin;
+  logic       ready;
   logic [3:0] code;
 
   longint period;
+  // start of the input's time axis and of the clock's edges counted from it, in fs
+  longint origin;
   longint samples;
   string  words [$];
   logic   sine;
@@ -24,10 +30,12 @@ module remtap_model_tb;
   int     cursor;
 
   remtap_model converter (
-    .clk   (clk),
-    .rst_n (rst_n),
-    .vin   (vin),
-    .code  (code)
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .bias_ok (bias_ok),
+    .vin     (vin),
+    .ready   (ready),
+    .code    (code)
   );
 
   // whitespace-separated words of one line
@@ -175,25 +183,27 @@ module remtap_model_tb;
            * (now - pwl_time[cursor]) / (pwl_time[cursor + 1] - pwl_time[cursor]);
   endfunction
 
+  // rising edge n of the input's time axis
   function automatic longint rising_edge(longint n);
-    return n * period + period / 2;
+    return origin + n * period + period / 2;
   endfunction
 
+  // The clock runs from time 0, before the origin, whose edges it shares.
   task automatic drive_clock;
     for (longint n = 0; ; n++) begin
-      #(rising_edge(n) - $time) clk = 1;
+      #(n * period + period / 2 - $time) clk = 1;
       #((n + 1) * period - $time) clk = 0;
     end
   endtask
 
-  // The input changes every GRID, halfway between multiples of GRID, where no
-  // clock edge falls. Each change holds the input's value at the middle of its
-  // interval, so that a rising edge sees the input at its own instant.
+  // The input holds its first value up to the origin and then changes every
+  // GRID, halfway between multiples of GRID, where no clock edge falls. Each
+  // change holds the input's value at the middle of its interval, so that a
+  // rising edge sees the input at its own instant.
   task automatic drive_input;
-    vin = source(0.0);
-    #(GRID / 2);
+    #(origin + GRID / 2 - $time);
     forever begin
-      vin = source(($time + GRID / 2) * 1.0e-6);
+      vin = source(($time - origin + GRID / 2) * 1.0e-6);
       #(GRID);
     end
   endtask
@@ -205,8 +215,10 @@ module remtap_model_tb;
     int    channel;
     real   count;
 
-    clk   = 0;
-    rst_n = 0;
+    clk     = 0;
+    rst_n   = 0;
+    bias_ok = 1;
+    origin  = 0;
 
     // arguments
     if (!$value$plusargs("parameters=%s", parameters))
@@ -233,13 +245,26 @@ module remtap_model_tb;
     channel = $fopen(codes, "w");
     if (channel == 0) $fatal(1, "remtap_model_tb: cannot write %s", codes);
 
+    vin = source(0.0);
     fork
       drive_clock();
-      drive_input();
     join_none
 
-    // reset released between the first falling and the second rising edge
+    // The bias is present from time 0 and reset is released between the
+    // first falling and the second rising edge. The encoder holds the code at
+    // 0 until its ready count ends, so the input's time axis starts at the
+    // first whole period after ready has risen, and the record, whose first
+    // sample is decided WARMUP periods later, holds the same codes as without
+    // the count.
     #(period + period / 4 - $time) rst_n = 1;
+    for (longint n = 0; !ready; n++) begin
+      if (n == READY_LIMIT) $fatal(1, "remtap_model_tb: ready did not rise within %0d periods", n);
+      #(period);
+    end
+    origin = ($time / period + 1) * period;
+    fork
+      drive_input();
+    join_none
 
     // code of each sample, 1.75 periods after its rising edge
     for (longint n = 0; n < samples; n++) begin

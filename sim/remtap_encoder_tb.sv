@@ -18,11 +18,19 @@ module remtap_encoder_tb;
   localparam int  SINE_SAMPLES = 1024;
   localparam int  RANDOM_WORDS = 4000;
   localparam int  REPORTED = 10;
+  // code of the input held through the ready sequences
+  localparam int  HELD_CODE = 9;
+  // time from an asynchronous clear to its check, within a quarter period
+  localparam real CLEAR_CHECK = 0.1;
 
   logic       clk;
+  logic       clock_running = 1'b1;
   logic       rst_n;
+  logic       bias_ok;
   real        vin;
+  logic       ready;
   logic [3:0] code;
+  int         ready_cycles;
 
   // unit parameters as the bench gives them to the model
   real level   [1:15];
@@ -42,14 +50,18 @@ module remtap_encoder_tb;
   bit [31:0]   state = 32'h2545_f491;
 
   remtap_model converter (
-    .clk   (clk),
-    .rst_n (rst_n),
-    .vin   (vin),
-    .code  (code)
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .bias_ok (bias_ok),
+    .vin     (vin),
+    .ready   (ready),
+    .code    (code)
   );
 
+  // A stopped clock stays low and keeps its phase when it restarts after a
+  // whole number of periods.
   initial clk = 1'b0;
-  always #(PERIOD / 2) clk = ~clk;
+  always #(PERIOD / 2) if (clock_running) clk = ~clk;
 
   function automatic real ideal_level(input int unit);
     return 0.2 + 2.6 * unit / 16.0;
@@ -166,11 +178,11 @@ module remtap_encoder_tb;
     end
     #(edge_time + 0.75 * PERIOD - $realtime);
     checks++;
-    if (code !== pending_code) begin
+    if (code !== pending_code || ready !== 1'b1) begin
       failures++;
       if (failures <= REPORTED) begin
-        $display("mismatch at %.3f ns: units read %015b, code %0d, expected %0d",
-                 $realtime, pending_word, code, pending_code);
+        $display("mismatch at %.3f ns: units read %015b, code %0d, expected %0d, ready %b",
+                 $realtime, pending_word, code, pending_code, ready);
       end
     end
     pending_code = expected;
@@ -187,21 +199,113 @@ module remtap_encoder_tb;
     convert(expected);
   endtask
 
+  // checks ready and the code in a ready sequence
+  task automatic expect_state(input logic expected_ready, input logic [3:0] expected_code,
+                              input string stage);
+    checks++;
+    if (ready !== expected_ready || code !== expected_code) begin
+      failures++;
+      if (failures <= REPORTED) begin
+        $display("%s at %.3f ns: ready %b, code %0d, expected ready %b, code %0d",
+                 stage, $realtime, ready, code, expected_ready, expected_code);
+      end
+    end
+  endtask
+
+  // a quarter period after the next rising edge of the encoder's clock, the
+  // falling edge of clk
+  task automatic next_edge();
+    @(negedge clk);
+    #(0.25 * PERIOD);
+  endtask
+
+  // Called a quarter period after the release of rst_n and bias_ok, or after
+  // the clock's restart. ready stays low and the code 0 through the two
+  // synchroniser edges and READY_CYCLES - 1 more, ready rises at edge
+  // READY_CYCLES + 2, and the held input's code follows one edge later.
+  task automatic count_to_ready(input string stage);
+    for (int edge_count = 1; edge_count <= ready_cycles + 1; edge_count++) begin
+      next_edge();
+      expect_state(1'b0, 4'd0, stage);
+    end
+    next_edge();
+    expect_state(1'b1, 4'd0, stage);
+    next_edge();
+    expect_state(1'b1, 4'(HELD_CODE), stage);
+  endtask
+
   initial begin
     logic [14:0] word;
     int          top;
 
+    ready_cycles = converter.encoder.READY_CYCLES;
     rst_n = 1'b0;
-    vin = LOW;
+    bias_ok = 1'b0;
     nominal_units();
     give_parameters();
+    vin = code_centre(HELD_CODE);
 
-    // Reset is released between the first falling and the second rising
-    // edge, so the first check expects the code 0 that reset left.
-    pending_code = '0;
-    pending_word = '0;
-    edge_time = 1.5 * PERIOD;
-    #(1.25 * PERIOD) rst_n = 1'b1;
+    // ready sequences on a held input
+
+    // reset and bias absent from time 0
+    #(0.25 * PERIOD);
+    expect_state(1'b0, 4'd0, "reset");
+
+    // rst_n released alone leaves ready low
+    next_edge();
+    rst_n = 1'b1;
+    for (int edge_count = 0; edge_count < 4; edge_count++) begin
+      next_edge();
+      expect_state(1'b0, 4'd0, "bias absent");
+    end
+
+    // the detector's first rise, and ready held high after the count's end
+    bias_ok = 1'b1;
+    count_to_ready("first rise");
+    for (int edge_count = 0; edge_count < ready_cycles + 4; edge_count++) begin
+      next_edge();
+      expect_state(1'b1, 4'(HELD_CODE), "after the count's end");
+    end
+
+    // A drop of one cycle clears ready and the code at once, and the whole
+    // count runs again.
+    bias_ok = 1'b0;
+    #(CLEAR_CHECK);
+    expect_state(1'b0, 4'd0, "one-cycle drop");
+    next_edge();
+    bias_ok = 1'b1;
+    count_to_ready("after a one-cycle drop");
+
+    // The clock stops, and the bias falls and returns before the clock
+    // restarts. ready falls without an edge, and the whole count runs on the
+    // restarted clock.
+    next_edge();
+    clock_running = 1'b0;
+    #(2.0 * PERIOD);
+    bias_ok = 1'b0;
+    #(CLEAR_CHECK);
+    expect_state(1'b0, 4'd0, "drop with the clock stopped");
+    #(3.0 * PERIOD - CLEAR_CHECK);
+    bias_ok = 1'b1;
+    #(3.0 * PERIOD);
+    expect_state(1'b0, 4'd0, "bias back with the clock stopped");
+    clock_running = 1'b1;
+    count_to_ready("clock restarted");
+
+    // reset with the bias present
+    next_edge();
+    rst_n = 1'b0;
+    #(CLEAR_CHECK);
+    expect_state(1'b0, 4'd0, "reset with the bias present");
+    next_edge();
+    rst_n = 1'b1;
+    count_to_ready("after reset");
+
+    // Conversions start at the next rising edge but one. The edge before
+    // them decides on the held input.
+    pending_code = 4'(HELD_CODE);
+    pending_word = thermometer(HELD_CODE);
+    edge_time = ($floor($realtime / PERIOD) + 1.5) * PERIOD;
 
     // clean codes at the middle of each code and 2 mV each side of each level
     for (int code_value = 0; code_value <= 15; code_value++) begin
