@@ -2,6 +2,11 @@ remtap preamp transconductance over input common mode
 
 .csparam vhalf={vdd/2}
 
+* A 1 Tohm shunt on every node lets the operating point converge where gmin
+* stepping found an inner node of an extracted load resistor singular, as in
+* the offset bench.
+.option rshunt=1e12
+
 * supplies and bias
 vdd avdd 0 {vdd}
 vcore dvdd 0 {vcore}

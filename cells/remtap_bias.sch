@@ -94,7 +94,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -220 0 1 {name=MNRC l=0.5u w=12u ng=5 m=1 mo
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 -100 0 0 {name=MNRS l=2u w=5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=1.1p ad=1.1p ps=8.2u pd=8.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1720 -220 0 0 {name=MNBC l=2u w=1.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.476p ad=0.476p ps=3.48u pd=3.48u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 -220 0 0 {name=MNBC l=2u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.51p ad=0.51p ps=3.68u pd=3.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/cap_cmim.sym} 1000 -390 0 1 {name=CDN model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2180 -270 0 0 {name=CDNC model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
@@ -234,7 +234,7 @@ T {copy of a P tail stack: vbp gives 10 uA at the tails' drain voltage} 540 -606
 T {4.5/2: vbpc about 1.2 V below avdd} -130 -506 0 1 0.2 0.2 {}
 T {10 uA into each N line replica} 1360 -606 0 0 0.2 0.2 {}
 T {copy of an N tail stack: vbn gives 10 uA at the tails' drain voltage} 1290 -276 0 0 0.2 0.2 {}
-T {1.4/2: vbnc near 1.14 V, 0.38 V across the tail sources} 1840 -226 0 0 0.2 0.2 {}
+T {1.5/2: vbnc near 1.12 V, 0.37 V across the tail sources} 1840 -226 0 0 0.2 0.2 {}
 T {36 x 36 um: about 1.9 pF on each line} 890 -396 0 1 0.2 0.2 {}
 T {every branch is forced by ibias, so no start-up circuit is needed} -520 40 0 0 0.2 0.2 {}
 N 2720 -530 2720 -700 {lab=avdd}

@@ -575,13 +575,19 @@ margin wherever its pair still carries 90 %. The rule is now on the tail
 sources alone (MN1S, MN3S, MP1S and MP3S), over the common mode where their
 own cascode is saturated, because there the source's Vds is set by the
 cascode line. Read that way the NMOS sources kept only 61 mV at ss_hot and
-77 mV at tt and ss_cold. MNBC was narrowed from 1.8 to 1.4 um, which raises
-vbnc by 59 mV to 1.135 V and the main NMOS tail node by 48 mV at tt (body
-effect takes the rest). The gm bench then gave 0.114, 0.102, 0.117 and
-0.113 V at tt, ss_cold, ss_hot and ff_cold, each now at MP1S, and 0.102 to
-0.127 V at the five crossings. gm flatness moved by less than 0.1 %, and
-the common-mode window where both main tails are saturated narrowed from
-0.21 to 0.13 V at ss_hot.
+77 mV at tt and ss_cold. MNBC was narrowed from 1.8 to 1.4 um first, which
+raised vbnc by 59 mV and gave 0.102 V or more at every corner, but it
+narrowed the common-mode window where both main tails are saturated from
+0.21 to 0.13 V at ss_hot, below its target of 0.15 V, because the NMOS
+window's lower end rises with the tail node. MNBC at 1.55 um kept the window
+(0.16 V) and missed the margin (0.097 V at ss_hot). MNBC at 1.5 um raises
+vbnc by 42 mV to 1.118 V and the main NMOS tail node by 34 mV at tt, and
+gives 0.113, 0.102, 0.106 and 0.113 V of tail-source margin at tt, ss_cold,
+ss_hot and ff_cold with a window of 0.15 V at ss_hot, both at their limits.
+At 1.5 um the gm bench's operating point failed at ff_cold with an inner
+node of an extracted load resistor singular, and the bench now carries the
+offset bench's 1 Tohm shunt on every node, which moved no figure by more
+than 0.001. gm flatness moved by less than 0.1 %.
 
 Rail steps on the extracted unit
 --------------------------------
