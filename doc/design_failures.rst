@@ -586,8 +586,8 @@ gives 0.113, 0.102, 0.106 and 0.113 V of tail-source margin at tt, ss_cold,
 ss_hot and ff_cold with a window of 0.15 V at ss_hot, both at their limits.
 At 1.5 um the gm bench's operating point failed at ff_cold with an inner
 node of an extracted load resistor singular, and the bench now carries the
-offset bench's 1 Tohm shunt on every node, which moved no figure by more
-than 0.001. gm flatness moved by less than 0.1 %.
+offset bench's 1 Tohm shunt on every node, which left every figure at tt, ss_cold
+and ss_hot as it was without it. gm flatness moved by less than 0.1 %.
 
 Rail steps on the extracted unit
 --------------------------------
