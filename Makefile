@@ -1,7 +1,7 @@
 KIT_XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KIT_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-CELLS := remtap_preamp remtap_latch remtap_ladder remtap_bias remtap_clkbuf
+CELLS := remtap_preamp remtap_latch remtap_ladder remtap_bias remtap_bias_detector remtap_clkbuf
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 UNIT := build/schematic/remtap_comparator.spice
 COSIM := build/cosim/remtap_encoder
