@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CELLS := remtap_preamp remtap_latch remtap_ladder remtap_bias remtap_bias_detector remtap_clkbuf
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 UNIT := build/schematic/remtap_comparator.spice
-COSIM := build/cosim/remtap_encoder
+COSIM := build/cosim/remtap_encoder build/cosim/remtap_encoder_steady
 LAYOUT := build/layout/remtap_comparator.gds
 LVS_NETLISTS := build/layout/lvs/remtap_preamp.spice build/layout/lvs/remtap_comparator.spice
 EXTRACTED := build/extracted/merged/remtap_preamp.spice build/extracted/merged/remtap_comparator.spice
@@ -66,9 +66,14 @@ layout-rules: $(LAYOUT)
 doc/pictures/remtap_comparator_layout.png: $(LAYOUT) scripts/render_layout.py
 	klayout -zz -r scripts/render_layout.py
 
-$(COSIM): rtl/remtap_encoder.sv sim/remtap_encoder_cosim.sv
+build/cosim/remtap_encoder: rtl/remtap_encoder.sv sim/remtap_encoder_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s remtap_encoder_cosim -o $@ $^
+
+# the conversion benches' build, whose ready rises three clkd edges after reset
+build/cosim/remtap_encoder_steady: rtl/remtap_encoder.sv sim/remtap_encoder_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s remtap_encoder_cosim -P remtap_encoder_cosim.READY_CYCLES=1 -o $@ $^
 
 build/model/remtap_model_tb.vvp: $(MODEL_SOURCES) rtl/remtap_encoder.sv
 	@mkdir -p $(@D)

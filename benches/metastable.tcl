@@ -15,7 +15,7 @@ set centre 1.5
 set window 0.01
 set halvings 14
 
-file copy -force [file join $root build cosim remtap_encoder] [file join $folder remtap_encoder]
+file copy -force [file join $root build cosim remtap_encoder_steady] [file join $folder remtap_encoder]
 cd $folder
 
 # dynamic trip level of unit 8 on the whole flash
@@ -36,8 +36,10 @@ set level [expr {$centre + $found(trip_shift)}]
 
 # Decision n happens at the rising edge 10 ns + n periods. It is captured on
 # the next falling edge and registered one period later, so its code is read
-# 1.75 periods after the decision.
-set stop [expr {10e-9 + ($cycles + 2) * $period}]
+# 1.75 periods after the decision. ready rises on the third capture edge after
+# reset, so the codes of decisions 0 and 1 read 0 and the record starts at 2.
+set first 2
+set stop [expr {10e-9 + ($first + $cycles + 2) * $period}]
 set deck [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root \
     @LEVEL@ [format %.9f $level] @STOP@ [format %.6e $stop]] \
     [read_file [file join $root benches metastable.sp]]]
@@ -49,7 +51,7 @@ set wrong 0
 set unknown 0
 set sevens 0
 set eights 0
-for {set n 0} {$n < $cycles} {incr n} {
+for {set n $first} {$n < $first + $cycles} {incr n} {
     set when [expr {10e-9 + $n * $period + 1.75 * $period}]
     lassign [code_at $record $when] time code flag
     incr unknown $flag

@@ -68,7 +68,7 @@ proc staircase {sequence unit} {
     return $points
 }
 
-file copy -force [file join $root build cosim remtap_encoder] [file join $folder remtap_encoder]
+file copy -force [file join $root build cosim remtap_encoder_steady] [file join $folder remtap_encoder]
 cd $folder
 
 set runs {}

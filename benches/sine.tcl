@@ -32,7 +32,7 @@ for {set i 0} {$i * 0.25e-9 <= $stop} {incr i} {
     lappend spice_points [format %.4e $time] [format %.6f [sine_at $time]]
 }
 
-file copy -force [file join $root build cosim remtap_encoder] [file join $folder remtap_encoder]
+file copy -force [file join $root build cosim remtap_encoder_steady] [file join $folder remtap_encoder]
 cd $folder
 write_file sine.sp [converter_deck $root $header $netlist $period [join $spice_points " "] \
     10u $stop [edge $warmup] [edge [expr {$warmup + $samples}]] codes.txt]

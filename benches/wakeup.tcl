@@ -19,7 +19,7 @@ proc edge {n} {
     return [expr {$::period / 2.0 + $n * $::period}]
 }
 
-file copy -force [file join $root build cosim remtap_encoder] [file join $folder remtap_encoder]
+file copy -force [file join $root build cosim remtap_encoder_steady] [file join $folder remtap_encoder]
 cd $folder
 
 set stop [expr {[edge $cycles] + 2.0 * $period}]
