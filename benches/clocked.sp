@@ -25,7 +25,7 @@ rclk clksource clk 50
 vin vinsource 0 dc 1.5 sin(1.5 {amplitude} 23.39meg 0 0 {phase})
 rin vinsource vin 200
 
-xflash avdd 0 dvdd 0 vin vrefp vrefn ibias clk clkd
+xflash avdd 0 dvdd 0 vin vrefp vrefn ibias clk clkd bias_ok
 + therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10
 + therm11 therm12 therm13 therm14 therm15 remtap_flash
 

@@ -13,7 +13,7 @@ iref bias_supply ibias 10u
 vclk clk 0 0
 vin vin 0 1.5
 
-xflash avdd 0 dvdd 0 vin vrefp vrefn ibias clk clkd
+xflash avdd 0 dvdd 0 vin vrefp vrefn ibias clk clkd bias_ok
 + therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10
 + therm11 therm12 therm13 therm14 therm15 remtap_flash
 

@@ -164,7 +164,8 @@ proc bench::run_model {root arguments} {
 
 # The whole converter's deck (benches/ramp.sp) for an input given as
 # piecewise-linear points, a reference current, a stop time, a span over
-# which power is averaged and a file for the code record. The clock's rising
+# which power is averaged and a file for the code record. ready and the bias
+# detector's output go to a file of their own beside it. The clock's rising
 # edges fall at period/2 + n*period, and reset is released at 1.25 periods.
 proc bench::converter_deck {root header netlist period staircase bias stop from to codes} {
     return [string map [list \
@@ -180,6 +181,6 @@ proc bench::converter_deck {root header netlist period staircase bias stop from 
         @STOP@ [format %.6e $stop] \
         @POWER_FROM@ [format %.6e $from] \
         @POWER_TO@ [format %.6e $to] \
-        @CODES@ $codes @BIAS@ $bias \
+        @CODES@ $codes @READY@ [file rootname $codes]_ready.txt @BIAS@ $bias \
         ] [read_file [file join $root benches ramp.sp]]]
 }

@@ -23,9 +23,8 @@ rin vinsource vin 200
 
 * reset released before the first capture edge
 vreset rst_n 0 pwl(0 0 15n 0 15.1n {vcore})
-vbiasok bias_ok 0 {vcore}
 
-xflash avdd 0 dvdd 0 vin vrefp vrefn ibias clk clkd
+xflash avdd 0 dvdd 0 vin vrefp vrefn ibias clk clkd bias_ok
 + therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10
 + therm11 therm12 therm13 therm14 therm15 remtap_flash
 xencoder dvdd 0 clkd rst_n bias_ok therm1 therm2 therm3 therm4 therm5 therm6 therm7

@@ -12,6 +12,8 @@ vrefn vrefn 0 0.2
 vunits avdd_units 0 {vdd}
 vunitsd dvdd_units 0 {vcore}
 vbiasa avdd_bias 0 {vdd}
+vdetectora avdd_detector 0 {vdd}
+vdetectord dvdd_detector 0 {vcore}
 vreference reference_supply 0 {vdd}
 iref reference_supply ibias 10u
 vclocka avdd_clock 0 {vdd}
@@ -25,6 +27,7 @@ rin vinsource vin 200
 xladder vrefp vrefn 0 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5
 + tap4 tap3 tap2 tap1 remtap_ladder
 xbias avdd_bias 0 ibias vbn vbnc vbp vbpc vbnf vbnfc vbpf remtap_bias
+xdetector avdd_detector 0 dvdd_detector 0 ibias vbn vbp bias_ok remtap_bias_detector
 xclock avdd_clock 0 dvdd_clock 0 clk clka clkd remtap_clkbuf
 cwirevin vin 0 120f
 xunit1 avdd_units 0 dvdd_units 0 vin tap1 clka vbn vbnc vbp vbpc vbnf vbnfc vbpf therm1 remtap_comparator
@@ -46,6 +49,7 @@ xunit15 avdd_units 0 dvdd_units 0 vin tap15 clka vbn vbnc vbp vbpc vbnf vbnfc vb
 .control
 set num_threads=1
 save i(vrefp) i(vrefn) i(vunits) i(vunitsd) i(vbiasa) i(vreference) i(vclocka) i(vclockd)
++ i(vdetectora) i(vdetectord)
 
 * four whole periods after two of warm-up, clocked and then with the clock low
 tran 0.1n 130n 0 0.4n
@@ -57,14 +61,18 @@ meas tran bias_a avg i(vbiasa) from=50n to=130n
 meas tran bias_r avg i(vreference) from=50n to=130n
 meas tran clock_a avg i(vclocka) from=50n to=130n
 meas tran clock_d avg i(vclockd) from=50n to=130n
+meas tran detector_a avg i(vdetectora) from=50n to=130n
+meas tran detector_d avg i(vdetectord) from=50n to=130n
 let ladder_mw = -1e3 * (2.8 * ladder_a + 0.2 * ladder_b)
 let units_mw = -1e3 * (analog * units_a + core * units_d)
 let bias_mw = -1e3 * analog * (bias_a + bias_r)
 let clock_mw = -1e3 * (analog * clock_a + core * clock_d)
+let detector_mw = -1e3 * (analog * detector_a + core * detector_d)
 set ladder_mw = "$&ladder_mw"
 set units_mw = "$&units_mw"
 set bias_mw = "$&bias_mw"
 set clock_mw = "$&clock_mw"
+set detector_mw = "$&detector_mw"
 
 alterparam clock_swing = 0
 reset
@@ -76,7 +84,8 @@ let latches_mw = $units_mw - preamps_mw
 let ladder_mw = $ladder_mw
 let bias_mw = $bias_mw
 let clock_mw = $clock_mw
-let analog_mw = ladder_mw + preamps_mw + latches_mw + bias_mw + clock_mw
-print ladder_mw preamps_mw latches_mw bias_mw clock_mw analog_mw
+let detector_mw = $detector_mw
+let analog_mw = ladder_mw + preamps_mw + latches_mw + bias_mw + clock_mw + detector_mw
+print ladder_mw preamps_mw latches_mw bias_mw clock_mw detector_mw analog_mw
 .endc
 .end

@@ -38,9 +38,8 @@ rin vinsource vin 200
 
 * reset released during the warm-up decisions
 vreset rst_n 0 pwl(0 0 @RELEASE@ 0 @RELEASE_END@ {vcore})
-vbiasok bias_ok 0 {vcore}
 
-xflash avdd 0 dvdd 0 vin vrefp vrefn ibias clk clkd
+xflash avdd 0 dvdd 0 vin vrefp vrefn ibias clk clkd bias_ok
 + therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10
 + therm11 therm12 therm13 therm14 therm15 remtap_flash
 xencoder dvdd 0 clkd rst_n bias_ok therm1 therm2 therm3 therm4 therm5 therm6 therm7
@@ -49,7 +48,7 @@ xencoder dvdd 0 clkd rst_n bias_ok therm1 therm2 therm3 therm4 therm5 therm6 the
 
 .control
 set num_threads=1
-save v(code3) v(code2) v(code1) v(code0) v(avdd) v(dvdd) v(vrefp) v(vrefn) v(bias_supply)
+save v(code3) v(code2) v(code1) v(code0) v(ready) v(bias_ok) v(avdd) v(dvdd) v(vrefp) v(vrefn) v(bias_supply)
 + i(vavdd) i(vdvdd) i(vrefp) i(vrefn) i(vbias) v(xflash.clka)
 * Without a step limit one sample 0.5 mV from its tap decided otherwise.
 tran @STEP@ @STOP@ 0 @MAXSTEP@
@@ -67,9 +66,10 @@ meas tran supply find v(avdd) at=1n
 let vgs_max_v = clock_high * (clock_high ge (supply - clock_low)) + (supply - clock_low) * (clock_high lt (supply - clock_low))
 print power_mw vgs_max_v
 
-linearize v(code3) v(code2) v(code1) v(code0)
+linearize v(code3) v(code2) v(code1) v(code0) v(ready) v(bias_ok)
 set wr_singlescale
 set wr_vecnames
 wrdata @CODES@ v(code3) v(code2) v(code1) v(code0)
+wrdata @READY@ v(ready) v(bias_ok)
 .endc
 .end

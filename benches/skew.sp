@@ -28,7 +28,7 @@ vclk clk 0 0
 vin vinsource 0 dc {midscale} sin({midscale} {amplitude} {frequency} 0 0 0)
 rin vinsource vin 200
 
-xflash avdd 0 dvdd 0 vin vrefp vrefn ibias clk clkd
+xflash avdd 0 dvdd 0 vin vrefp vrefn ibias clk clkd bias_ok
 + therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10
 + therm11 therm12 therm13 therm14 therm15 remtap_flash
 

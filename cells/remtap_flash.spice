@@ -1,4 +1,4 @@
-.subckt remtap_flash avdd avss dvdd dvss vin vrefp vrefn ibias clk clkd
+.subckt remtap_flash avdd avss dvdd dvss vin vrefp vrefn ibias clk clkd bias_ok
 + therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10
 + therm11 therm12 therm13 therm14 therm15
 
@@ -8,6 +8,7 @@ xladder vrefp vrefn avss tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6
 
 * bias and clock
 xbias avdd avss ibias vbn vbnc vbp vbpc vbnf vbnfc vbpf remtap_bias
+xdetector avdd avss dvdd dvss ibias vbn vbp bias_ok remtap_bias_detector
 xclock avdd avss dvdd dvss clk clka clkd remtap_clkbuf
 
 * vin wire along the array, about 8 fF a unit pitch on Metal3

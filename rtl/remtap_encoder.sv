@@ -85,10 +85,11 @@ module remtap_encoder #(
 
   // output register
   // code lags the comparator decision by two clk edges, one for the capture and
-  // one here. It reads 0 while ready is low and loads only once ready is high.
+  // one here. It reads 0 while ready is low and loads from the edge on which
+  // ready rises, so the first code beside a high ready is already valid.
   always_ff @(posedge clk or negedge released) begin
-    if (!released)  code <= '0;
-    else if (ready) code <= binary;
+    if (!released)          code <= '0;
+    else if (count == LAST) code <= binary;
   end
 
 endmodule

@@ -221,15 +221,15 @@ module remtap_encoder_tb;
 
   // Called a quarter period after the release of rst_n and bias_ok, or after
   // the clock's restart. ready stays low and the code 0 through the two
-  // synchroniser edges and READY_CYCLES - 1 more, ready rises at edge
-  // READY_CYCLES + 2, and the held input's code follows one edge later.
+  // synchroniser edges and READY_CYCLES - 1 more, and ready rises at edge
+  // READY_CYCLES + 2 together with the held input's code.
   task automatic count_to_ready(input string stage);
     for (int edge_count = 1; edge_count <= ready_cycles + 1; edge_count++) begin
       next_edge();
       expect_state(1'b0, 4'd0, stage);
     end
     next_edge();
-    expect_state(1'b1, 4'd0, stage);
+    expect_state(1'b1, 4'(HELD_CODE), stage);
     next_edge();
     expect_state(1'b1, 4'(HELD_CODE), stage);
   endtask
