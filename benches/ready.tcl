@@ -24,14 +24,14 @@ if {![regexp {parameter int READY_CYCLES = (\d+)} \
 }
 
 # Reset is released at 25 ns and the bias current arrives at 150 ns from
-# 1 nA. The first phase allows the detector 700 ns, the count and its two
+# 1 nA. The first phase allows the detector 600 ns, the count and its two
 # synchroniser edges, and four checked conversions. The current is then lost
-# for 400 ns and returns, and the run ends 700 ns later, after the detector
+# for 400 ns and returns, and the run ends 400 ns later, after the detector
 # has risen again while the count holds ready low over the lines' recharge.
 set arrive 150e-9
-set lose [expr {$arrive + 700e-9 + ($count + 6) * $period}]
+set lose [expr {$arrive + 600e-9 + ($count + 6) * $period}]
 set return [expr {$lose + 400e-9}]
-set stop [expr {$return + 700e-9}]
+set stop [expr {$return + 400e-9}]
 set bias [format "pwl(0 1n %.4e 1n %.4e 10u %.4e 10u %.4e 1n %.4e 1n %.4e 10u)" \
     $arrive [expr {$arrive + 1e-9}] $lose [expr {$lose + 1e-9}] $return [expr {$return + 1e-9}]]
 

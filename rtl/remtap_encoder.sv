@@ -1,7 +1,7 @@
 module remtap_encoder #(
   // clkd cycles from the release of the detector (after its two synchroniser
   // flops) to the rise of ready
-  parameter int READY_CYCLES = 64
+  parameter int READY_CYCLES = 80
 ) (
   input  logic        clk,
   input  logic        rst_n,
