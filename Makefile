@@ -10,7 +10,7 @@ LVS_NETLISTS := build/layout/lvs/remtap_preamp.spice build/layout/lvs/remtap_com
 EXTRACTED := build/extracted/merged/remtap_preamp.spice build/extracted/merged/remtap_comparator.spice
 CONFIG := signoff/remtap.toml
 UNIT_CONFIG := signoff/remtap_comparator.toml
-PICTURES := doc/pictures/remtap_preamp.png doc/pictures/remtap_latch.png
+PICTURES := doc/pictures/remtap_preamp.png doc/pictures/remtap_latch.png doc/pictures/remtap_bias_detector.png
 MODEL_SOURCES := model/remtap_model.sv model/remtap_model_tb.sv
 MODEL := build/model/remtap_model_tb.vvp build/model/verilator/remtap_model_tb
 
