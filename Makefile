@@ -14,7 +14,7 @@ PICTURES := doc/pictures/remtap_preamp.png doc/pictures/remtap_latch.png doc/pic
 MODEL_SOURCES := model/remtap_model.sv model/remtap_model_tb.sv
 MODEL := build/model/remtap_model_tb.vvp build/model/verilator/remtap_model_tb
 
-.PHONY: all netlists cosim model layout layout-rules converter pictures curves crossings clocked-skew datasheet-runs test tcltest signoff pending clean
+.PHONY: all netlists cosim model layout layout-rules converter pictures curves crossings clocked-skew latch-check datasheet-runs test tcltest signoff pending clean
 
 all: netlists cosim model layout
 
@@ -106,6 +106,12 @@ crossings: all
 clocked-skew: all
 	signoff sim offline/remtap_offline.toml clocked --corner tt,ss_cold,ss_hot,ff_cold \
 	  --out build/clocked | tee build/clocked.log
+
+# the model's levels at units 1, 8 and 15 over the offset bench's 30 samples
+# at ss_hot, recorded in doc/datasheet.rst
+latch-check: all
+	signoff sim offline/remtap_offline.toml latch_check --corner ss_hot --samples 30 -j 2 \
+	  --out build/latch_check | tee build/latch_check.log
 
 # datasheet runs outside CI: input-referred noise, ladder mismatch, power by
 # block, wake-up from the bias current, and 64 samples of the full-scale sine

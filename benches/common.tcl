@@ -1,6 +1,6 @@
 namespace eval bench {
-    namespace export environment child_cpu_seconds read_file write_file simulate figure read_codes code_at
-    namespace export parameter_deck write_parameters run_model converter_deck
+    namespace export environment child_cpu_seconds read_file write_file start finish simulate figure read_codes code_at
+    namespace export parameter_deck latch_deck unit_parameters write_parameters run_model converter_deck
 }
 
 proc bench::environment {name {default ""}} {
@@ -37,24 +37,27 @@ proc bench::write_file {path text} {
     close $channel
 }
 
-# Runs each deck in its own ngspice side by side in the current folder and
-# returns the CPU seconds they took. A deck that fails, or whose log shows an
-# error, stops the bench.
-proc bench::simulate {names} {
-    set before [child_cpu_seconds]
-    set pipes {}
+# Starts each deck in its own ngspice in the current folder and returns the
+# runs for finish.
+proc bench::start {names} {
+    set runs {}
     foreach name $names {
-        lappend pipes [open [list | ngspice -b $name.sp >& $name.log] w]
+        lappend runs $name [open [list | ngspice -b $name.sp >& $name.log] w]
     }
+    return $runs
+}
+
+# Waits for runs that start began. A deck that fails, or whose log shows an
+# error, raises an error once every run has ended.
+proc bench::finish {runs} {
     set failed 0
-    foreach pipe $pipes {
+    foreach {name pipe} $runs {
         if {[catch {close $pipe} message]} {
             puts stderr "ngspice failed: $message"
             set failed 1
         }
     }
-    set cpu [expr {[child_cpu_seconds] - $before}]
-    foreach name $names {
+    foreach {name pipe} $runs {
         set log [read_file $name.log]
         foreach pattern {{(?i)\merror\M} {simulation interrupted} {timestep too small} {mismatched}} {
             if {[regexp $pattern $log]} {
@@ -64,9 +67,16 @@ proc bench::simulate {names} {
         }
     }
     if {$failed} {
-        exit 1
+        error "a simulation failed"
     }
-    return $cpu
+}
+
+# Runs each deck in its own ngspice side by side in the current folder and
+# returns the CPU seconds they took.
+proc bench::simulate {names} {
+    set before [child_cpu_seconds]
+    finish [start $names]
+    return [expr {[child_cpu_seconds] - $before}]
 }
 
 # a figure that ngspice printed as "name = number"
@@ -118,11 +128,10 @@ proc bench::code_at {record when} {
 }
 
 # The model's parameters come from the sampling-skew deck itself, run at the
-# bench's own corner and sample on the whole flash: each unit's static level
-# from the DC sweep and its rising and falling delays from the sine. The
-# static level is the preamp's alone. A trip search of the fifteen units costs
-# several CPU-minutes a run, more than the model's runs in CI allow, so the
-# latch's own offset is left out, and the offset bench prints its share.
+# bench's own corner and sample on the whole flash: each unit's preamp level,
+# output common mode and DC gain from the DC sweep, and its rising and falling
+# delays from the sine. The latch deck then finds each unit's latch trip
+# point at that common mode, which the gain refers to the input.
 proc bench::parameter_deck {root header netlist} {
     set lines [split [read_file [file join $root benches skew.sp]] \n]
     set body [join [lrange $lines 1 end] \n]
@@ -130,21 +139,68 @@ proc bench::parameter_deck {root header netlist} {
     return "[lindex $lines 0]\n.include $header\n.include $netlist\n$body"
 }
 
-# parameter file of the model, one line a unit: level in V, delays in ns
-proc bench::write_parameters {log path} {
-    set lines [list "# unit level_v rising_delay_ns falling_delay_ns"]
+# The numbers that a log printed on one unit's line, which the pattern's
+# groups capture, named for the messages.
+proc bench::unit_figures {log unit pattern names} {
+    set match [regexp -inline -- "(?m)^$pattern" $log]
+    if {[llength $match] != [llength $names] + 1} {
+        error "ngspice printed no [join $names {, }] for unit $unit"
+    }
+    foreach name $names value [lrange $match 1 end] {
+        if {![string is double -strict $value] || [catch {expr {double($value)}} real]
+                || $real != $real || abs($real) > 1e300} {
+            error "unit $unit: $name '$value' is not a finite number"
+        }
+    }
+    return [lrange $match 1 end]
+}
+
+# latch deck with each unit's output common mode from the skew deck's log
+proc bench::latch_deck {root header netlist log} {
+    set lines [split [read_file [file join $root benches latch_levels.sp]] \n]
+    set parameters {}
     for {set unit 1} {$unit <= 15} {incr unit} {
-        set pattern "(?m)^tap$unit level_mv = (\\S+) rise_ps = (\\S+) fall_ps = (\\S+)"
-        if {![regexp $pattern $log -> level rising falling]} {
-            error "ngspice printed no level and delays for unit $unit"
+        lassign [unit_figures $log $unit "tap$unit common_mv = (\\S+) gain = (\\S+)" {common gain}] common
+        lappend parameters [format ".param common%d=%.6f" $unit [expr {$common / 1000.0}]]
+    }
+    return "[lindex $lines 0]\n.include $header\n.include $netlist\n[join $parameters \n]\n[join [lrange $lines 1 end] \n]"
+}
+
+# Each unit's parameters from the skew deck's log and the latch deck's log,
+# one dict a unit. The latch's trip point and memory at the latch input,
+# divided by the preamp's DC gain, give its term and memory at the input,
+# and the term is added to the preamp's level. Levels are in V, the latch's
+# figures in mV and delays in ns.
+proc bench::unit_parameters {log latch_log} {
+    set units {}
+    for {set unit 1} {$unit <= 15} {incr unit} {
+        lassign [unit_figures $log $unit \
+            "tap$unit level_mv = (\\S+) rise_ps = (\\S+) fall_ps = (\\S+)" {level rising falling}] \
+            level rising falling
+        lassign [unit_figures $log $unit "tap$unit common_mv = (\\S+) gain = (\\S+)" {common gain}] \
+            common gain
+        lassign [unit_figures $latch_log $unit "unit$unit latch_trip_mv = (\\S+) memory_mv = (\\S+)" \
+            {trip memory}] trip memory
+        if {$gain <= 0} {
+            error "unit $unit: DC gain $gain is not positive"
         }
-        foreach value [list $level $rising $falling] {
-            if {![string is double -strict $value]} {
-                error "unit $unit: '$value' is not a number"
-            }
-        }
-        lappend lines [format "%d %.6f %.4f %.4f" $unit [expr {$level / 1000.0}] \
-            [expr {$rising / 1000.0}] [expr {$falling / 1000.0}]]
+        set latch [expr {$trip / $gain}]
+        lappend units [dict create preamp_v [expr {$level / 1000.0}] gain $gain \
+            latch_mv $latch memory_mv [expr {$memory / $gain}] \
+            level_v [expr {($level + $latch) / 1000.0}] \
+            rising_ns [expr {$rising / 1000.0}] falling_ns [expr {$falling / 1000.0}]]
+    }
+    return $units
+}
+
+# parameter file of the model, one line a unit: level in V, delays in ns
+proc bench::write_parameters {log latch_log path} {
+    set lines [list "# unit level_v rising_delay_ns falling_delay_ns"]
+    set unit 0
+    foreach parameters [unit_parameters $log $latch_log] {
+        incr unit
+        dict with parameters {}
+        lappend lines [format "%d %.6f %.4f %.4f" $unit $level_v $rising_ns $falling_ns]
     }
     write_file $path [join $lines \n]
 }

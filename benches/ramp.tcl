@@ -84,15 +84,25 @@ foreach piece_windows $pieces {
     incr piece
 }
 
-# model parameters beside the pieces
-write_file parameters.sp [parameter_deck $root $header $netlist]
-
-# simulate
+# The model's parameters are simulated beside the pieces, the flash and then
+# the latches. The pieces are waited for even when a parameter deck fails.
 set names {}
 foreach run $runs {
     lappend names ramp[dict get $run piece]
 }
-set cpu [simulate [linsert $names end parameters]]
+set before [child_cpu_seconds]
+set ramps [start $names]
+set failed [catch {
+    write_file parameters.sp [parameter_deck $root $header $netlist]
+    simulate parameters
+    write_file latch_levels.sp [latch_deck $root $header $netlist [read_file parameters.log]]
+    simulate latch_levels
+} message]
+finish $ramps
+if {$failed} {
+    error $message
+}
+set cpu [expr {[child_cpu_seconds] - $before}]
 
 set unknown_samples 0
 set time_points 0
@@ -149,7 +159,7 @@ proc by_window {windows codes_name} {
 set result [dnl::analyse_windows [by_window $windows code_of] 4]
 
 # the model on the same windows, each level a quarter period before its edge
-write_parameters [read_file parameters.log] parameters.txt
+write_parameters [read_file parameters.log] [read_file latch_levels.log] parameters.txt
 set sequence [concat {*}$windows]
 set points {}
 foreach {time volts} [staircase $sequence 1e-9] {

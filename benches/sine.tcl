@@ -36,15 +36,26 @@ file copy -force [file join $root build cosim remtap_encoder_steady] [file join 
 cd $folder
 write_file sine.sp [converter_deck $root $header $netlist $period [join $spice_points " "] \
     10u $stop [edge $warmup] [edge [expr {$warmup + $samples}]] codes.txt]
-write_file parameters.sp [parameter_deck $root $header $netlist]
-set cpu [simulate {sine parameters}]
+set before [child_cpu_seconds]
+set transistors [start sine]
+set failed [catch {
+    write_file parameters.sp [parameter_deck $root $header $netlist]
+    simulate parameters
+    write_file latch_levels.sp [latch_deck $root $header $netlist [read_file parameters.log]]
+    simulate latch_levels
+} message]
+finish $transistors
+if {$failed} {
+    error $message
+}
+set cpu [expr {[child_cpu_seconds] - $before}]
 
 # The model decides at the clock source's edge, while the latches decide a
 # clock buffer and a latch aperture later, a delay that every tap shares.
 # The model is therefore also run on the input advanced by a common delay,
 # from 0 to 1 ns, and the delay that leaves the fewest differing codes is
 # printed with its count.
-write_parameters [read_file parameters.log] parameters.txt
+write_parameters [read_file parameters.log] [read_file latch_levels.log] parameters.txt
 set record [read_codes codes.txt $env(SIGNOFF_VCORE)]
 set transistor {}
 set unknown_samples 0

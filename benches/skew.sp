@@ -52,6 +52,8 @@ save v(vinsource)
 dc vin 0.2 2.8 5m
 let static = vector(15)
 let rest = vector(15)
+let common = vector(15)
+let gain = vector(15)
 let k = 0
 while k < units
   let unit = k + 1
@@ -59,6 +61,18 @@ while k < units
   meas dc level$&unit when v(xflash.xunit{$u}.outp)=v(xflash.xunit{$u}.outn) cross=1
   meas dc tap$&unit find v(xflash.tap$&unit) at=1.5
   let static[k] = level$&unit
+
+  * output common mode at the crossing, and the DC differential gain over 5 mV either side
+  let outsum$&unit = v(xflash.xunit{$u}.outp) + v(xflash.xunit{$u}.outn)
+  let outdifference$&unit = v(xflash.xunit{$u}.outp) - v(xflash.xunit{$u}.outn)
+  let crossing = static[k]
+  let below = crossing - 5e-3
+  let above = crossing + 5e-3
+  meas dc sum_at$&unit find outsum$&unit at=$&crossing
+  meas dc low_at$&unit find outdifference$&unit at=$&below
+  meas dc high_at$&unit find outdifference$&unit at=$&above
+  let common[k] = sum_at$&unit / 2
+  let gain[k] = (high_at$&unit - low_at$&unit) / 10e-3
   let rest[k] = tap$&unit
   let k = k + 1
 end
@@ -112,6 +126,9 @@ while k < units
   let level_mv = 1000 * level
   echo "tap$&unit level_mv = $&level_mv rise_ps = $&late_rise fall_ps = $&late_fall motion_mv = $&moved"
   echo "tap $&unit $&level $&late_rise $&late_fall" >> skew_delays.txt
+  let common_mv = 1000 * dc1.common[k]
+  let preamp_gain = dc1.gain[k]
+  echo "tap$&unit common_mv = $&common_mv gain = $&preamp_gain"
   let k = k + 1
 end
 

@@ -452,22 +452,28 @@ encoder RTL follows on the inverted clock, so the model's code carries the
 same latency as the transistors'. The same sources run in Verilator and in
 Icarus Verilog and give identical code records.
 
-The parameters come from the sampling-skew bench's deck, which the model
-bench and the ramp run at their own corner and mismatch sample on the whole
-remtap_flash with one input and the real ladder. Each unit's level is where
-its preamp output crosses zero in a DC sweep with the latches in precharge.
-Its delays are the times by which that crossing lags the input's crossing of
-the level, rising and falling, under the full-scale 23.39 MHz sine with the
-clock held low. The latch's own offset is not in the levels. The offset bench
-measures its share on the same samples. Beside each unit's trip point it
-finds, with the clock held low, the input at which that unit's preamp outputs
-cross, and prints the difference as the latch's part referred to the input.
-In the CI run at ss_hot over 30 samples the preamp-only levels spread by
-5.7, 7.0 and 9.5 mV and the whole comparator by 6.4, 8.7 and 10.6 mV at taps
-1, 8 and 15, and the latch's part by 3.8, 4.5 and 4.1 mV. The two parts are
-correlated through the preamp's gain, so they do not add in quadrature
-exactly. The model's levels are therefore narrower than the mismatch run's
-by up to a fifth.
+The parameters come from two decks that the model bench and the ramp run at
+their own corner and mismatch sample. The sampling-skew bench's deck runs on
+the whole remtap_flash with one input and the real ladder. Each unit's
+preamp level is where its preamp outputs cross in a DC sweep with the
+latches in precharge, and the same sweep gives the unit's output common mode
+there and its DC gain over 5 mV either side. The unit's delays are the times
+by which that crossing lags the input's crossing of the level, rising and
+falling, under the full-scale 23.39 MHz sine with the clock held low. The
+latch deck (``benches/latch_levels.sp``) then searches the fifteen latches
+of the same sample alone and at once by halving their input differences.
+Each latch sits at its unit's output common mode behind the preamp's load
+resistor, with the extracted unit's capacitance on its inputs, and the real
+clock buffer drives all fifteen. The latches in that deck are the latch's
+schematic with its estimated wire loads. The model's level of each unit is
+its preamp level plus its latch's trip point divided by the unit's gain.
+
+A latch remembers its last decision. At ss_hot it trips about 9.5 mV higher
+at its inputs after a decision of 1 than after a decision of 0, which is
+3.2 to 3.8 mV at the converter's input, and a static input within that band
+makes the unit's decisions alternate. The latch deck searches each latch
+once after each kind of decision and takes the middle of the two trip
+points. The model has one level for each unit and leaves the memory out.
 
 .. list-table::
    :header-rows: 1
@@ -510,6 +516,33 @@ bottom code costs about 2.3 dB (23.6 dB for an ideal quantizer), above the 23
 dB row, so the fault that wires the lowest comparator to tap 2 is caught by
 the model's own missing codes at tt instead.
 
+The CI run's model rows above were made before the latch's trip point was
+added to the levels. The model bench with it, on commit d720382, gave the
+figures below, each run with the flash's and the latch's decks of its own
+sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SNDR, least of 4 mismatch samples
+     - SNDR, nominal
+     - Missing codes
+   * - ss_cold
+     - 25.19 dB
+     - 25.68 dB
+     - 0
+   * - ss_hot
+     - 24.95 dB
+     - 25.59 dB
+     - 0
+   * - tt
+     -
+     - 25.70 dB
+     - 0
+
+Each run took 104 to 132 CPU-seconds.
+
 The sine bench (``make datasheet-runs``, extracted unit) runs 64 samples of
 the same sine on the whole transistor converter at tt and at ss_hot, and the
 model on the same piecewise-linear input with parameters from the same
@@ -539,6 +572,67 @@ So each tap's own delays in the model agree with the transistors once the
 common delay of the clock path is added. A common delay shifts the whole
 record in time and leaves SNDR as it is, so the model keeps its sampling
 instant at the clock edge.
+
+Latch term check
+~~~~~~~~~~~~~~~~
+
+``make latch-check`` runs both parameter decks at ss_hot on the 30 mismatch
+samples of the offset bench's ss_hot rows and prints the model's level at
+units 1, 8 and 15 against their taps. signoff seeds sample n with n in both
+benches. The latch deck's latches draw their mismatch apart from those of the
+offset bench, and the flash's preamps apart from the offset bench's, so the
+table compares sigmas over the samples, not samples. The check was run on
+commit d720382 and the offset bench on d243501, whose circuits and offset
+deck are the same, both with the comparator unit and its preamp simulated
+from their extraction. The ladder, bias generator and clock buffer, and the
+latch deck's latches, are schematics. The offset bench's parts are its
+preamp-only crossing and the rest of its trip point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sigma over 30 samples at ss_hot
+     - Tap 1
+     - Tap 8
+     - Tap 15
+   * - model's level, preamp level plus latch term
+     - 6.31 mV
+     - 6.76 mV
+     - 10.11 mV
+   * - offset bench, whole comparator
+     - 6.41 mV
+     - 8.74 mV
+     - 10.56 mV
+   * - preamp level, flash deck
+     - 4.93 mV
+     - 6.73 mV
+     - 8.81 mV
+   * - preamp-only crossing, offset bench
+     - 5.68 mV
+     - 6.98 mV
+     - 9.48 mV
+   * - latch term, latch deck
+     - 3.73 mV
+     - 3.99 mV
+     - 4.90 mV
+   * - rest of the trip point, offset bench
+     - 3.83 mV
+     - 4.51 mV
+     - 4.05 mV
+
+At taps 1 and 15 the model's sigma lies within 0.5 mV of the offset bench's.
+At tap 8 it is 2.0 mV lower, which misses the target of 1 mV, while each of
+its parts lies within 0.6 mV of the offset bench's. The model's two terms
+come from separate decks and are independent, yet at tap 8 their sum spreads
+less than the root sum of squares of the parts, 7.8 mV, because over these
+30 samples they happen to be anti-correlated. A sigma of 30 samples has a
+standard error of about 13 %, so two such sigmas near 8 mV differ by about
+1.5 mV rms by chance. The offset bench reads the second of two decisions at
+the same trial, the first of which starts from the operating point, so its
+trip points also depend on its search path within each latch's memory band.
+
+The check took 56 CPU-minutes for 30 samples, 58 to 79 CPU-seconds a sample
+for the flash's deck and 41 to 56 for the latch deck, two samples at a time.
 
 .. figure:: pictures/remtap_spectrum.png
    :width: 80%
@@ -646,8 +740,11 @@ is missed. The items below are what is not signed off, and
   step raises the latch's share.
 * The ladder, the bias generator and the clock buffer are not drawn. They
   are simulated as schematics with junction areas and estimated wire loads.
-* The model's levels leave out the latch's own offset, whose share is
-  stated above. The model decides at the clock source's edge, which the
-  sine bench shows the latches to follow by a delay common to every tap.
+* The model's levels leave out the latch's memory of its last decision, 3.2
+  to 3.8 mV at the input at ss_hot. At tap 8 the model's level spreads by
+  2.0 mV less than the offset bench's trip point over the same 30 samples,
+  against a target of 1 mV (Latch term check). The model decides at the
+  clock source's edge, which the sine bench shows the latches to follow by a
+  delay common to every tap.
 * The input-referred noise is an estimate from ``.noise`` and leaves out the
   latch's regeneration.

@@ -148,5 +148,82 @@ foreach {name simulator} [list icarus $icarus verilator $verilator] {
     } -match glob -result {1 0 {*cannot read the parameter file*}}
 }
 
+
+# The parameter decks' logs of fifteen units. Unit k's preamp level lies
+# (k - 8) / 2 mV from its tap, its gain is 2 + k / 10, and its latch trips at
+# (k - 8) / 10 mV times that gain, which is (k - 8) / 10 mV at the input.
+source [file join $root benches common.tcl]
+
+proc parameter_logs {} {
+    set skew {}
+    set latch {}
+    for {set k 1} {$k <= 15} {incr k} {
+        set tap [expr {0.2 + $k * 0.1625}]
+        set gain [expr {2 + $k / 10.0}]
+        append skew "tap$k level_mv = [expr {1000 * $tap + ($k - 8) / 2.0}]\
+            rise_ps = [expr {1800 + $k}] fall_ps = [expr {1900 - $k}] motion_mv = 3\n"
+        append skew "tap$k common_mv = [expr {1600 + $k}] gain = $gain\n"
+        append latch "unit$k latch_trip_mv = [expr {($k - 8) / 10.0 * $gain}]\
+            memory_mv = [expr {4.5 * $gain}]\n"
+    }
+    return [list $skew $latch]
+}
+
+proc parameter_lines {skew latch} {
+    set path [file join $::build parameters.txt]
+    bench::write_parameters $skew $latch $path
+    return [lrange [split [string trim [read_file $path]] \n] 1 end]
+}
+
+test parameters-known {each level is the preamp's plus the latch's trip divided by the gain} -body {
+    lassign [parameter_logs] skew latch
+    set lines [parameter_lines $skew $latch]
+    list [llength $lines] [lindex $lines 2] [lindex $lines 7] [lindex $lines 14]
+} -result {15 {3 0.684500 1.8030 1.8970} {8 1.500000 1.8080 1.8920} {15 2.641700 1.8150 1.8850}}
+
+test parameters-parts {the latch's term and memory are referred to the input} -body {
+    lassign [parameter_logs] skew latch
+    set unit [lindex [bench::unit_parameters $skew $latch] 2]
+    list [format %.4f [dict get $unit latch_mv]] [format %.4f [dict get $unit memory_mv]] \
+        [format %.4f [dict get $unit preamp_v]] [format %.2f [dict get $unit gain]]
+} -result {-0.5000 4.5000 0.6850 2.30}
+
+test parameters-latch-deck {the latch deck gets each unit's common mode after its includes} -body {
+    lassign [parameter_logs] skew latch
+    set lines [split [bench::latch_deck $root header.spice cells.spice $skew] \n]
+    list [string match "remtap latch trip points*" [lindex $lines 0]] [lrange $lines 1 2] \
+        [lindex $lines 5] [lindex $lines 17] [expr {[lsearch -exact $lines .control] > 17}]
+} -result {1 {{.include header.spice} {.include cells.spice}} {.param common3=1.603000} {.param common15=1.615000} 1}
+
+test parameters-missing-unit {a latch log without unit 7 fails} -body {
+    lassign [parameter_logs] skew latch
+    regsub -line {^unit7 .*$} $latch "" latch
+    parameter_lines $skew $latch
+} -returnCodes error -result {ngspice printed no trip, memory for unit 7}
+
+test parameters-missing-common {a skew log without unit 12's common mode gives no latch deck} -body {
+    lassign [parameter_logs] skew latch
+    regsub -line {^tap12 common_mv.*$} $skew "" skew
+    bench::latch_deck $root header.spice cells.spice $skew
+} -returnCodes error -result {ngspice printed no common, gain for unit 12}
+
+test parameters-garbled-gain {a gain that is not a number fails} -body {
+    lassign [parameter_logs] skew latch
+    regsub -line {^tap5 common_mv = (\S+) gain = \S+$} $skew {tap5 common_mv = \1 gain = 2.5.1} skew
+    parameter_lines $skew $latch
+} -returnCodes error -result {unit 5: gain '2.5.1' is not a finite number}
+
+test parameters-nan-trip {a trip point that ngspice printed as nan fails} -body {
+    lassign [parameter_logs] skew latch
+    regsub -line {^unit9 latch_trip_mv = \S+} $latch {unit9 latch_trip_mv = nan} latch
+    parameter_lines $skew $latch
+} -returnCodes error -result {unit 9: trip 'nan' is not a finite number}
+
+test parameters-no-gain {a unit whose preamp has no gain at its tap fails} -body {
+    lassign [parameter_logs] skew latch
+    regsub -line {^tap4 common_mv = (\S+) gain = \S+$} $skew {tap4 common_mv = \1 gain = 0} skew
+    parameter_lines $skew $latch
+} -returnCodes error -result {unit 4: DC gain 0 is not positive}
+
 cleanupTests
 file delete -force $build

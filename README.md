@@ -120,7 +120,8 @@ fails on `SIGNOFF FAIL`.
 Longer runs are make targets outside CI, with their results recorded in
 `doc/`: `make crossings` (the shortest bench of each block at the crossings
 of the specification's ranges, written to `doc/crossings.rst`), `make
-clocked-skew` (the clocked check of the sampling delays), `make
+clocked-skew` (the clocked check of the sampling delays), `make latch-check`
+(the model's levels against the offset bench over its 30 samples), `make
 datasheet-runs` (noise, ladder mismatch, power by block, wake-up, and the
 transistor sine against the model, recorded in `doc/datasheet.rst`), `make
 pictures` and `make curves` (the datasheet's curves from a signoff run's
