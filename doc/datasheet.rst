@@ -9,7 +9,9 @@ span 0.3625 V to 2.6375 V, one LSB (162.5 mV) apart. Each comparator is a
 constant-gm rail-to-rail preamp followed by a StrongARM latch, so its gain,
 decision time and sampling instant hardly depend on the tap that it sits on.
 The thermometer code is captured, bubble-corrected, encoded and registered
-in the 1.2 V core domain. There is no trim.
+in the 1.2 V core domain. A bias detector and a count of clock cycles hold a
+ready output low, and the code at 0, until the bias lines have settled after
+the reference current arrives. There is no trim.
 
 Every figure below names the run that made it and whether it comes from the
 model, the schematic or the extracted layout. "CI run" means the run of
@@ -38,6 +40,12 @@ xschem schematics, and the comparator unit that joins them is drawn by
 
    remtap_latch, the StrongARM latch with its SR latch and down-shift
    inverter (schematic).
+
+.. figure:: pictures/remtap_bias_detector.png
+   :width: 100%
+
+   remtap_bias_detector, which raises bias_ok once the reference current is
+   present (schematic).
 
 .. figure:: pictures/remtap_comparator_layout.png
    :width: 80%
@@ -84,11 +92,16 @@ Ports and supplies
    * - rst_n
      - input
      - dvdd
-     - asynchronous reset of the capture and output registers, active low
+     - asynchronous reset of the capture and output registers and of ready,
+       active low
    * - code[3:0]
      - output
      - dvdd
-     - binary code
+     - binary code, 0 while ready is low
+   * - ready
+     - output
+     - dvdd
+     - high while the codes are valid
 
 Operation
 ---------
@@ -112,6 +125,25 @@ thermometer code is removed by the vote.
 rst_n clears both registers at once and may be asserted at any time. The
 code reads 0 until the first decision after its release has passed both
 registers.
+
+Ready
+~~~~~
+
+While the preamps are unbiased the latches decide all ones, so without a
+guard the code would read 15 until the bias lines have settled. The bias
+detector (remtap_bias_detector) raises bias_ok at dvdd once the reference
+current is present. It copies the current from vbn against a weak PMOS that
+is always on, which sets its trip point, and copies the ibias pin's diode
+stack against a copy from vbp, which drops bias_ok within about 25 ns when
+the current stops. bias_ok is high only while both copies win.
+
+A low level of rst_n or of bias_ok clears two synchroniser flops, the ready
+count, ready and the code register at once, without a clock edge, so ready
+falls even when clk and the bias generator stop together. The release passes
+the two synchroniser flops on clkd, and ready rises 80 clkd cycles later,
+on the same edge that registers the first valid code. Until then the code
+reads 0. The count covers the slowest bias line's settling after the
+detector's rise at clock rates up to 80 MHz.
 
 Timing
 ~~~~~~

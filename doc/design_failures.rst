@@ -690,3 +690,89 @@ the bench's CPU time from 530 s to 411 s. On the first tt sample the solver
 alone moved one trip point by 2.6 mV and left the other two as they were, so
 the offset figures of the runs before and after the change are not sample for
 sample the same.
+
+First code beside a rising ready
+--------------------------------
+
+The first ready bench at tt and ss_cold, with a count of 32 cycles, counted
+two wrong codes at each corner while ready was high. The code register
+loaded only once ready was high, so for one period after each rise of ready
+the code still read 0. The code register now loads from the edge on which
+ready rises, and the same runs with a count of 64 cycles counted no wrong
+code.
+
+Ready bench step control at 1 nA
+--------------------------------
+
+The first run of the ready bench at tt stopped with a time step too small at
+699 ns, while ibias was still at 1 nA and the preamps' inner nodes floated. The
+bench now gives every node a 1 Tohm shunt, as the offset and gm benches do,
+and then ran at tt and ss_cold.
+
+Sizing the ready count
+----------------------
+
+The bias detector rises before the bias lines have settled. In the ready
+bench the fold sink line vbnf was 250 mV below its final value when the
+detector rose at tt, and it is the last line to come within 10 mV of its
+final value, 685 ns after the detector's rise at tt and 729 ns at ss_cold.
+The first runs used counts of 32 and 64 cycles. A count of 64 leaves 800 ns
+at 80 MS/s, a tenth more than vbnf needs. The count is now 80 cycles, 1 us
+at 80 MS/s, 37 % more than the slowest line's settling.
+
+Latch memory
+------------
+
+A latch that decided 1 trips about 9.5 mV higher at its inputs on its next
+decision than one that decided 0, at ss_hot, which is 3.2 to 3.8 mV at the
+converter's input and about 3.3 mV at tt. With a static input inside that
+band a unit's decisions alternate. The offset bench reads the second of two
+decisions at each trial level, so its trip points depend on the search path
+within the band, and a search that read the first decision after an
+operating point with the SR latch set to 0 gave trip points 1.3 to 3 mV away
+on two tt samples. The latch deck of the model therefore searches each latch
+once after a primed 1 and once after a primed 0 and takes the middle. Giving
+the SR latch's other output the same load as the down-shift inverter's did
+not change the memory in one run at ss_hot. Its cause is not found, and the
+model carries one level a unit.
+
+Cutting the CI time
+-------------------
+
+Each lever was tried on one bench at one corner before it was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Result
+     - Kept
+   * - delay bench at reltol 1e-3 in place of 1e-4, ss_hot
+     - 21 % less CPU time, but trip points moved by about 2 mV, the size of
+       the overdrive
+     - no
+   * - offset bench reading the first decision after an operating point
+       with the SR latch set, two tt samples
+     - a third of the transient time, but trip points moved by 1.3 to 3 mV
+       (Latch memory)
+     - no
+   * - offset bench with a largest step of 0.5 ns in place of 0.1 ns, two tt
+       samples
+     - about a seventh less CPU time, one of six trip points moved by one
+       step of the search
+     - no
+   * - ramp stepped only within 0.4 LSB of each transition, tt
+     - 195 samples in place of 240, the same transitions, DNL, power and
+       model agreement
+     - yes
+   * - 80 MS/s ramp at 1/8 LSB within the same windows, tt
+     - 105 samples in place of 240, no missing code
+     - yes
+   * - converter benches' encoder built with a count of one cycle
+     - the ramps, the metastability bench and the datasheet runs keep their
+       warm-up of three periods in place of 83
+     - yes
+
+A profile of one offset sample showed where its time goes. Each of its ten
+trial transients takes about 2.7 s, of which the operating point after each
+``reset`` takes about 0.7 s, so the search itself is the cost.

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work against concrete cases, and a
 second review of the plan added four more. Rows 25 to 37 come from a review
-of the landed design, its netlists, layout and run logs. Each row gives the failing case,
+of the landed design, its netlists, layout and run logs, and rows 38 to 42
+from a review of the repaired summing stage and the redrawn unit. Each row gives the failing case,
 its severity, the fix or the reason for none, and the test or run that covers
 it.
 
@@ -249,7 +250,7 @@ the cases below.
        range, the tails only where their pair carries 90 % of its
        current, and the steering sources not at all. Each group is
        printed apart.
-     - gm bench (row tail_headroom, open with its trials).
+     - gm bench (row tail_source_headroom, after row 38).
    * - 27
      - Offset ran at tt only, where gm is highest. At ss_hot the landed
        design gave 9.9, 11.0 and 10.0 mV at taps 1, 8 and 15.
@@ -316,7 +317,8 @@ the cases below.
      - The model's levels leave out the latch's own offset.
      - moderate
      - The offset bench prints each unit's preamp-only level beside its
-       trip point, and the gap is listed in ``signoff/pending``.
+       trip point. The model's levels now carry each latch's own trip point
+       (row 42).
      - offset bench, model bench.
    * - 35
      - The logic bench drove the bare encoder, not the model.
@@ -340,3 +342,59 @@ the cases below.
      - CI is held to 200 CPU-minutes of user and system time on a clean
        clone.
      - ``.ci/run`` timed on a clean clone (``doc/ci_time.rst``).
+   * - 38
+     - The tail rule could not be met by any design. A pair turns off near
+       its rail because its tail leaves saturation, the cascode first, so
+       where the pair still carries 90 % its cascode was 0.22 to 0.27 V in
+       triode at every corner. Read on the tail sources where their own
+       cascode is saturated, the NMOS sources kept only 61 mV at ss_hot.
+     - serious
+     - The rule holds the main and third pairs' tail sources to 0.1 V of
+       Vds minus Vdsat over the common mode where their own cascode is
+       saturated. MNBC is narrowed from 1.8 to 1.5 um, which raises vbnc by
+       42 mV, and the common-mode window where both main tails are
+       saturated keeps its 0.15 V at ss_hot.
+     - gm bench at every corner (row tail_source_headroom), ``make
+       crossings``.
+   * - 39
+     - While the preamps are unbiased the latches decide all ones. With
+       rst_n released at 25 ns and ibias arriving at 150 ns at tt, the
+       registered code read 15 for every conversion up to 400 ns, which a
+       current-trip path takes as a trip.
+     - serious
+     - A bias detector raises bias_ok once the reference current is
+       present, and the encoder's ready output rises a count of clkd
+       cycles later. The code reads 0 while ready is low.
+     - ready bench at tt and ss_cold (rows ready_low_codes and
+       ready_wrong_codes), bias detector bench at every corner, logic
+       bench.
+   * - 40
+     - ready stays high through a bias loss with the clock stopped if the
+       detector reaches the count only through clkd flops, and the lines
+       then recharge for 250 to 400 ns with ready high. A count sized at
+       50 MS/s lasts only 0.625 of that at 80 MS/s.
+     - serious
+     - The detector's low level clears the synchroniser, the count, ready
+       and the code at once, and only its release passes two clkd flops.
+       The count is sized from the slowest bias line's settling at 80 MS/s.
+     - logic bench (a one-cycle drop and a drop with the clock stopped),
+       fault ready_count_not_cleared, ready bench.
+   * - 41
+     - The new work did not fit the CPU budget. A ready bench of three
+       cases at four corners is about 45 CPU-minutes, and the 5-bit
+       product needs about 70 beside a 4-bit run of 168.
+     - serious
+     - The ramps step only near each transition, the 80 MS/s ramp at 1/8
+       LSB, the converter benches' encoder counts one cycle, the ready
+       bench runs at tt and ss_cold with its fault on the logic bench, and
+       each bench's share is measured and tabled.
+     - ``.ci/run`` timed on a clean clone (``doc/ci_time.rst``).
+   * - 42
+     - A latch-offset run for the model by a staircase of 1 mV would take
+       8 to 12 CPU-minutes, 70 to 110 for the model bench's nine runs.
+     - serious
+     - The fifteen latches of a sample are searched alone and at once by
+       halving, each at its unit's output common mode behind its load, in
+       under a CPU-minute. One recorded run sets the model's levels beside
+       the offset bench's sigma.
+     - model bench and ramp, ``make latch-check``.

@@ -8,9 +8,11 @@ preamp followed by a StrongARM latch, so its decision time hardly depends on
 the tap it sits on. The ladder's low resistance and a delay-matching resistor
 in each NMOS pair's drain make every tap sample the input at nearly the same
 instant. The thermometer code is bubble-corrected, encoded and registered in
-the 1.2 V core domain. The comparator unit is drawn in Magic, and every run
-simulates its extracted netlist. The ports, timing and figures at every
-corner are in `doc/datasheet.rst`.
+the 1.2 V core domain. A bias detector and a count of 80 clock cycles hold
+the ready output low, and the code at 0, until the bias lines have settled
+after the reference current arrives or returns. The comparator unit is drawn
+in Magic, and every run simulates its extracted netlist. The ports, timing
+and figures at every corner are in `doc/datasheet.rst`.
 
 ```
  vrefp ──┬── remtap_ladder (16 x rppd, 2 kohm) ── vrefn
@@ -26,8 +28,9 @@ corner are in `doc/datasheet.rst`.
  ibias ─ remtap_bias                     │ therm1 .. therm15
    (vbn vbnc vbp vbpc vbnf vbnfc vbpf)   │
  clk ─── remtap_clkbuf ─ clka (avdd) ────┘
-                       └ clkd (dvdd) ─ remtap_encoder ─ code[3:0]
- rst_n ───────────────────────────────────────┘
+                       └ clkd (dvdd) ─ remtap_encoder ─ code[3:0], ready
+ rst_n ───────────────────────────────────────┤
+ remtap_bias_detector ─ bias_ok ──────────────┘
 ```
 
 ## Results
