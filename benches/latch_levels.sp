@@ -8,6 +8,11 @@ remtap latch trip points of the fifteen units, each at its own output common mod
 * of the CPU time.
 .option klu reltol=1e-3
 
+* A 1 Tohm shunt on every node, as in the offset bench, lets the step control
+* pass the clock edges at ff_cold, where it stopped with a time step too small
+* at 63 ns. The nominal trip points at tt were the same with it as without.
+.option rshunt=1e12
+
 * Trial differences at the latch input, one after a decision of 1 and one
 * after a decision of 0 for each unit, and the difference that sets the
 * decision before each trial.

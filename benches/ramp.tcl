@@ -18,8 +18,9 @@ set period [expr {1e-6 / $rate}]
 set step_volts [expr {($last - $first) / $steps}]
 
 # Above 50 MS/s only missing codes are judged, which 1/8 LSB settles, so
-# every second step of the grid is taken.
+# every second step of the grid is taken and the model is not run.
 set stride [expr {$rate > 50 ? 2 : 1}]
+set with_model [expr {$stride == 1}]
 
 # The ramp is stepped only within 0.4 LSB of each nominal transition and
 # jumps between those windows. A transition found outside its window makes
@@ -93,10 +94,12 @@ foreach run $runs {
 set before [child_cpu_seconds]
 set ramps [start $names]
 set failed [catch {
-    write_file parameters.sp [parameter_deck $root $header $netlist]
-    simulate parameters
-    write_file latch_levels.sp [latch_deck $root $header $netlist [read_file parameters.log]]
-    simulate latch_levels
+    if {$with_model} {
+        write_file parameters.sp [parameter_deck $root $header $netlist]
+        simulate parameters
+        write_file latch_levels.sp [latch_deck $root $header $netlist [read_file parameters.log]]
+        simulate latch_levels
+    }
 } message]
 finish $ramps
 if {$failed} {
@@ -158,40 +161,44 @@ proc by_window {windows codes_name} {
 }
 set result [dnl::analyse_windows [by_window $windows code_of] 4]
 
-# the model on the same windows, each level a quarter period before its edge
-write_parameters [read_file parameters.log] [read_file latch_levels.log] parameters.txt
-set sequence [concat {*}$windows]
-set points {}
-foreach {time volts} [staircase $sequence 1e-9] {
-    lappend points [format "%.4f %s" $time $volts]
-}
-write_file staircase.txt [join $points \n]
-run_model $root [list +parameters=parameters.txt +codes=model_codes.txt \
-    +period_ns=[expr {1e9 * $period}] +pwl=staircase.txt +samples=[llength $sequence]]
-set model_codes [spectrum::read_record model_codes.txt [llength $sequence]]
-foreach j $sequence code $model_codes {
-    set model_code_of($j) $code
-}
-set model [dnl::analyse_windows [by_window $windows model_code_of] 4]
-
-# A transition that one record has and the other lacks counts as a whole LSB.
-set model_error 0.0
-foreach mine [dict get $model transitions] theirs [dict get $result transitions] {
-    if {$mine eq "" && $theirs eq ""} {
-        continue
+if {$with_model} {
+    # the model on the same windows, each level a quarter period before its edge
+    write_parameters [read_file parameters.log] [read_file latch_levels.log] parameters.txt
+    set sequence [concat {*}$windows]
+    set points {}
+    foreach {time volts} [staircase $sequence 1e-9] {
+        lappend points [format "%.4f %s" $time $volts]
     }
-    set gap [expr {$mine eq "" || $theirs eq "" ? 1.0 : abs($mine - $theirs) / 0.1625}]
-    if {$gap > $model_error} {
-        set model_error $gap
+    write_file staircase.txt [join $points \n]
+    run_model $root [list +parameters=parameters.txt +codes=model_codes.txt \
+        +period_ns=[expr {1e9 * $period}] +pwl=staircase.txt +samples=[llength $sequence]]
+    set model_codes [spectrum::read_record model_codes.txt [llength $sequence]]
+    foreach j $sequence code $model_codes {
+        set model_code_of($j) $code
+    }
+    set model [dnl::analyse_windows [by_window $windows model_code_of] 4]
+
+    # A transition that one record has and the other lacks counts as a whole LSB.
+    set model_error 0.0
+    foreach mine [dict get $model transitions] theirs [dict get $result transitions] {
+        if {$mine eq "" && $theirs eq ""} {
+            continue
+        }
+        set gap [expr {$mine eq "" || $theirs eq "" ? 1.0 : abs($mine - $theirs) / 0.1625}]
+        if {$gap > $model_error} {
+            set model_error $gap
+        }
     }
 }
 puts "missing_codes = [dict get $result missing_codes]"
 puts "dnl_max_lsb = [format %.4f [dict get $result dnl_max]]"
 puts "transitions_outside_windows = [llength [dict get $result outside]]"
-puts "samples = [llength $sequence]"
+puts "samples = [llength [concat {*}$windows]]"
 puts "power_mw = [format %.4f [expr {$energy / $periods}]]"
 puts "vgs_max_v = $vgs_max_v"
-puts "model_error_lsb = [format %.4f $model_error]"
+if {$with_model} {
+    puts "model_error_lsb = [format %.4f $model_error]"
+}
 puts "unknown_samples = $unknown_samples"
 puts "cpu_seconds = [format %.1f $cpu]"
 puts "time_points = $time_points"
