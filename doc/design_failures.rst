@@ -768,6 +768,15 @@ Each lever was tried on one bench at one corner before it was kept.
    * - 80 MS/s ramp at 1/8 LSB within the same windows, tt
      - 105 samples in place of 240, no missing code
      - yes
+   * - ramp with a largest step of 1/25 period in place of 1/50, tt and
+       ss_hot
+     - 6 % less CPU time and the same records at 50 MS/s, but one sample
+       0.8 mV below tap 3 decided otherwise at 80 MS/s
+     - no
+   * - 80 MS/s ramp without the model's parameter decks, whose agreement
+       row is judged at 50 MS/s only
+     - 370 s in place of 530 s at tt
+     - yes
    * - converter benches' encoder built with a count of one cycle
      - the ramps, the metastability bench and the datasheet runs keep their
        warm-up of three periods in place of 83
@@ -776,3 +785,12 @@ Each lever was tried on one bench at one corner before it was kept.
 A profile of one offset sample showed where its time goes. Each of its ten
 trial transients takes about 2.7 s, of which the operating point after each
 ``reset`` takes about 0.7 s, so the search itself is the cost.
+
+Latch deck step control at ff_cold
+----------------------------------
+
+The first whole set of ramps with the latch deck stopped at ff_cold, where
+the latch deck's transient found a time step too small at 63 ns on the clock
+node. The deck now gives every node a 1 Tohm shunt, as the offset bench
+does. It then ran at ff_cold, and at tt its nominal trip points and memories
+were the same as without the shunt.
