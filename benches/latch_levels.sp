@@ -3,14 +3,12 @@ remtap latch trip points of the fifteen units, each at its own output common mod
 * The bench that includes this deck gives each unit's preamp output common
 * mode at its tap as the parameters common1 to common15, in V.
 
-* At a reltol of 1e-3 the searches of the nominal sample and of two mismatch
-* samples at ss_hot ended within one step of those at 1e-4, for two thirds
-* of the CPU time.
-.option klu reltol=1e-3
+* The deck keeps the reltol of 1e-4. At 1e-3 it took two thirds of the CPU
+* time and its trip points moved by one step at most, but at ff_cold its step
+* control stopped at a clock edge, once without and once with a 1 Tohm shunt.
+.option klu
 
-* A 1 Tohm shunt on every node, as in the offset bench, lets the step control
-* pass the clock edges at ff_cold, where it stopped with a time step too small
-* at 63 ns. The nominal trip points at tt were the same with it as without.
+* A 1 Tohm shunt on every node, as in the offset bench.
 .option rshunt=1e12
 
 * Trial differences at the latch input, one after a decision of 1 and one

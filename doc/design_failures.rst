@@ -791,6 +791,9 @@ Latch deck step control at ff_cold
 
 The first whole set of ramps with the latch deck stopped at ff_cold, where
 the latch deck's transient found a time step too small at 63 ns on the clock
-node. The deck now gives every node a 1 Tohm shunt, as the offset bench
-does. It then ran at ff_cold, and at tt its nominal trip points and memories
-were the same as without the shunt.
+node, at a reltol of 1e-3. A 1 Tohm shunt on every node let that run pass
+and left the nominal trip points and memories at tt as they were, but the
+next CI run stopped at ff_cold again, at 23 ns. At the configuration's
+reltol of 1e-4, with the shunt, the latch decks of the four ramps and of
+four model runs from that CI run all passed, with trip points within one
+step of those at 1e-3, at 60 to 68 CPU-seconds each in place of about 45.
