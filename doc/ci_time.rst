@@ -6,8 +6,71 @@ whole run is held to 200 CPU-minutes of user and system time. Longer sweeps
 are make targets outside CI, with their results recorded in the datasheet
 and in ``doc/crossings.rst``.
 
-Latest run
-----------
+Shares by bench
+---------------
+
+Each bench below was run alone with ``signoff sim signoff/remtap.toml BENCH``
+at the corners and samples of its rows, one after another on a clean clone
+of commit f98d428 on a machine of 8 cores, and timed with
+``/usr/bin/time``. The ramp, ready and model benches shared the machine
+with a trial ramp of three ngspice processes for part of their time, and
+the others had it to themselves. The figures are user and system time of the command and
+every process it started. The ramp's figure includes its failed ff_cold run,
+whose pieces ran to their end (Design failures, Latch deck step control at
+ff_cold), and the model's parameter decks of the 80 MS/s ramp, about 2.7
+CPU-minutes, which later commits leave out. The faults were not timed alone,
+because ``signoff run --only faults`` first runs every bench again on a clean
+copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - CPU-minutes
+   * - five ramps (four corners and 80 MS/s), with the model's parameter and
+       latch decks
+     - 62.5
+   * - offset bench, 30 samples at tt and 30 at ss_hot
+     - 36.6
+   * - delay bench, four corners
+     - 22.8
+   * - model bench, four samples at ss_cold and ss_hot with their nominal
+       runs, and one run at tt
+     - 20.2
+   * - ready bench, tt and ss_cold
+     - 16.9
+   * - metastability bench, tt and ss_hot
+     - 9.9
+   * - unit configuration (DRC, LVS, extraction, unit delay, symmetry,
+       clock via fault)
+     - 4.4
+   * - sampling-skew bench, four corners
+     - 4.2
+   * - flow bench
+     - 1.3
+   * - rule script
+     - 0.8
+   * - Tcl tests
+     - 0.8
+   * - logic bench
+     - 0.6
+   * - builds
+     - 0.4
+   * - gm bench, four corners
+     - 0.3
+   * - bias detector bench, four corners
+     - 0.1
+   * - sum
+     - 181.6
+
+The 4-bit run is not within its target of 120 CPU-minutes. The ramps, the
+80 MS/s ramp and the converter benches' encoder were cut (Design failures,
+Cutting the CI time), and the ready bench and the latch decks were added,
+about 17 and 11 CPU-minutes. Three further levers were tried and left out
+because they moved trip points or decisions.
+
+Earlier runs
+------------
 
 The clean run of ``bash .ci/run`` on commit f0c86a2 with an empty HOME took
 37.5 minutes of wall time and 236.5 CPU-minutes of user and system time on 8
@@ -46,8 +109,6 @@ The run before this one, on commit 2d487ae, took 285.6 CPU-minutes, of which
 the offset bench with the default sparse solver took about 118 (Design
 failures, CI time and the offset bench on the 18 kohm design).
 
-Earlier runs
-------------
 
 The first clean run with the drawn unit took 232 CPU-minutes, of which the
 five ramps took 137. With two ramp pieces instead of four the next clean run
