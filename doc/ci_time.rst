@@ -6,6 +6,20 @@ whole run is held to 200 CPU-minutes of user and system time. Longer sweeps
 are make targets outside CI, with their results recorded in the datasheet
 and in ``doc/crossings.rst``.
 
+Latest run
+----------
+
+The clean run of ``bash .ci/run`` on commit fa179c3 with an empty HOME and
+CI=true took 31 minutes of wall time and 184 CPU-minutes of user and system
+time on 8 cores (``/usr/bin/time -v``), with no other work on the machine.
+Both configurations ended ``SIGNOFF PASS`` and the run exited 0. The ramps'
+own counts were 784, 807, 767 and 837 CPU-seconds at tt, ss_cold, ss_hot and
+ff_cold, and 327 at 80 MS/s, 59 CPU-minutes in all. The ready bench counted
+468 and 495 CPU-seconds at tt and ss_cold, and the model bench 125 to 145 a
+run. The run before it, on commit 91317cb, took 184 CPU-minutes as well and
+failed, because the latch deck of the ff_cold ramp stopped (Design failures,
+Latch deck step control at ff_cold).
+
 Shares by bench
 ---------------
 
