@@ -36,6 +36,31 @@ proc dnl::read_record {path} {
     return [list $levels $codes]
 }
 
+# Code widths against the mean code width between the first and last known
+# transitions: the LSB, each code's DNL (empty where a transition is
+# unknown) and the DNL of largest magnitude.
+proc dnl::widths {transitions known full} {
+    set first [lindex $known 0]
+    set last [lindex $known end]
+    set lsb [expr {([lindex $transitions $last] - [lindex $transitions $first]) / double($last - $first)}]
+    set dnl {}
+    set worst 0.0
+    for {set k 1} {$k < $full} {incr k} {
+        set lower [lindex $transitions [expr {$k - 1}]]
+        set upper [lindex $transitions $k]
+        if {$lower eq "" || $upper eq ""} {
+            lappend dnl {}
+            continue
+        }
+        set value [expr {($upper - $lower) / $lsb - 1.0}]
+        lappend dnl $value
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return [list $lsb $dnl $worst]
+}
+
 # Transition levels by code density on a rising ramp of equal steps: the
 # transition into code k lies half a step below the first sample that the
 # count of samples under k points to. Bubbles and sparkles then count where
@@ -92,25 +117,7 @@ proc dnl::analyse {levels codes bits} {
         error "the ramp crosses fewer than two transitions"
     }
 
-    # widths against the mean code width
-    set first [lindex $known 0]
-    set last [lindex $known end]
-    set lsb [expr {([lindex $transitions $last] - [lindex $transitions $first]) / double($last - $first)}]
-    set dnl {}
-    set worst 0.0
-    for {set k 1} {$k < $full} {incr k} {
-        set lower [lindex $transitions [expr {$k - 1}]]
-        set upper [lindex $transitions $k]
-        if {$lower eq "" || $upper eq ""} {
-            lappend dnl {}
-            continue
-        }
-        set value [expr {($upper - $lower) / $lsb - 1.0}]
-        lappend dnl $value
-        if {abs($value) > abs($worst)} {
-            set worst $value
-        }
-    }
+    lassign [widths $transitions $known $full] lsb dnl worst
     return [dict create transitions $transitions lsb $lsb dnl $dnl \
         dnl_max [expr {abs($worst)}] dnl_worst $worst missing $missing \
         missing_codes [llength $missing]]
@@ -216,25 +223,7 @@ proc dnl::analyse_windows {windows bits} {
         error "fewer than two transitions lie within their windows"
     }
 
-    # widths against the mean code width
-    set first [lindex $known 0]
-    set last [lindex $known end]
-    set lsb [expr {([lindex $transitions $last] - [lindex $transitions $first]) / double($last - $first)}]
-    set dnl {}
-    set worst 0.0
-    for {set k 1} {$k < $full} {incr k} {
-        set lower [lindex $transitions [expr {$k - 1}]]
-        set upper [lindex $transitions $k]
-        if {$lower eq "" || $upper eq ""} {
-            lappend dnl {}
-            continue
-        }
-        set value [expr {($upper - $lower) / $lsb - 1.0}]
-        lappend dnl $value
-        if {abs($value) > abs($worst)} {
-            set worst $value
-        }
-    }
+    lassign [widths $transitions $known $full] lsb dnl worst
     set largest [expr {[llength $outside] > 0 ? max(1.0, abs($worst)) : abs($worst)}]
     return [dict create transitions $transitions lsb $lsb dnl $dnl \
         dnl_max $largest dnl_worst $worst missing $missing \
