@@ -1,6 +1,7 @@
 namespace eval bench {
     namespace export environment child_cpu_seconds read_file write_file start finish simulate figure read_codes code_at
-    namespace export parameter_deck latch_deck unit_parameters write_parameters run_model converter_deck
+    namespace export parameter_deck latch_deck simulate_parameters simulate_with_parameters
+    namespace export unit_parameters write_parameters run_model converter_deck
 }
 
 proc bench::environment {name {default ""}} {
@@ -164,6 +165,30 @@ proc bench::latch_deck {root header netlist log} {
         lappend parameters [format ".param common%d=%.6f" $unit [expr {$common / 1000.0}]]
     }
     return "[lindex $lines 0]\n.include $header\n.include $netlist\n[join $parameters \n]\n[join [lrange $lines 1 end] \n]"
+}
+
+# The model's parameter decks in the current folder, the flash and then the
+# latches at the flash's output common modes. Returns the CPU seconds of each.
+proc bench::simulate_parameters {root header netlist} {
+    write_file parameters.sp [parameter_deck $root $header $netlist]
+    set flash [simulate parameters]
+    write_file latch_levels.sp [latch_deck $root $header $netlist [read_file parameters.log]]
+    set latch [simulate latch_levels]
+    return [list $flash $latch]
+}
+
+# Runs decks side by side with the model's parameter decks and returns the CPU
+# seconds of all of them. The decks are waited for even when a parameter deck
+# fails.
+proc bench::simulate_with_parameters {root header netlist names} {
+    set before [child_cpu_seconds]
+    set runs [start $names]
+    set failed [catch {simulate_parameters $root $header $netlist} message]
+    finish $runs
+    if {$failed} {
+        error $message
+    }
+    return [expr {[child_cpu_seconds] - $before}]
 }
 
 # Each unit's parameters from the skew deck's log and the latch deck's log,

@@ -9,12 +9,8 @@ set folder [environment SIGNOFF_DIR]
 cd $folder
 
 # the model's parameter decks, the flash and then the latches
-write_file parameters.sp [parameter_deck $root $header $netlist]
-set flash_cpu [simulate parameters]
-set log [read_file parameters.log]
-write_file latch_levels.sp [latch_deck $root $header $netlist $log]
-set latch_cpu [simulate latch_levels]
-set units [unit_parameters $log [read_file latch_levels.log]]
+lassign [simulate_parameters $root $header $netlist] flash_cpu latch_cpu
+set units [unit_parameters [read_file parameters.log] [read_file latch_levels.log]]
 
 # the offset bench's units and names, against the ideal taps
 foreach {name unit} {low 1 mid 8 high 15} {

@@ -16,12 +16,8 @@ set amplitude [expr {1.3 * 10 ** (-0.5 / 20.0)}]
 cd $folder
 
 # block simulations for the parameters, the flash and then the latches
-write_file parameters.sp [parameter_deck $root $header $netlist]
-simulate parameters
-set log [read_file parameters.log]
-write_file latch_levels.sp [latch_deck $root $header $netlist $log]
-simulate latch_levels
-write_parameters $log [read_file latch_levels.log] parameters.txt
+simulate_parameters $root $header $netlist
+write_parameters [read_file parameters.log] [read_file latch_levels.log] parameters.txt
 
 # model on the sine
 run_model $root [list +parameters=parameters.txt +codes=codes.txt \

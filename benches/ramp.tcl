@@ -85,27 +85,16 @@ foreach piece_windows $pieces {
     incr piece
 }
 
-# The model's parameters are simulated beside the pieces, the flash and then
-# the latches. The pieces are waited for even when a parameter deck fails.
+# the pieces, with the model's parameter decks beside them
 set names {}
 foreach run $runs {
     lappend names ramp[dict get $run piece]
 }
-set before [child_cpu_seconds]
-set ramps [start $names]
-set failed [catch {
-    if {$with_model} {
-        write_file parameters.sp [parameter_deck $root $header $netlist]
-        simulate parameters
-        write_file latch_levels.sp [latch_deck $root $header $netlist [read_file parameters.log]]
-        simulate latch_levels
-    }
-} message]
-finish $ramps
-if {$failed} {
-    error $message
+if {$with_model} {
+    set cpu [simulate_with_parameters $root $header $netlist $names]
+} else {
+    set cpu [simulate $names]
 }
-set cpu [expr {[child_cpu_seconds] - $before}]
 
 set unknown_samples 0
 set time_points 0

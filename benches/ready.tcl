@@ -53,15 +53,18 @@ set deck [string map [list ".control\n" ".option rshunt=1e12\n.control\n" \
 write_file ready.sp $deck
 set cpu [simulate ready]
 
-# ready and the detector's output against time
-proc read_levels {path} {
+# a wrdata record of time and the given number of vectors, one row a point
+proc read_levels {path vectors} {
     set rows [split [string trim [read_file $path]] \n]
     set record {}
     foreach row [lrange $rows 1 end] {
-        if {[llength $row] != 3 || ![string is double -strict [lindex $row 0]]
-                || ![string is double -strict [lindex $row 1]]
-                || ![string is double -strict [lindex $row 2]]} {
+        if {[llength $row] != $vectors + 1} {
             error "$path: unexpected row '$row'"
+        }
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                error "$path: unexpected row '$row'"
+            }
         }
         lappend record $row
     }
@@ -93,7 +96,7 @@ proc crossing {record column after rising} {
 }
 
 set codes [read_codes codes.txt $vcore]
-set levels [read_levels codes_ready.txt]
+set levels [read_levels codes_ready.txt 2]
 
 set first_rise [crossing $levels 1 $arrive 1]
 set fall [crossing $levels 1 $lose 0]
@@ -109,8 +112,7 @@ foreach name {first_rise fall detector_first detector_fall detector_second} {
 
 # Each line's settling after the detector's first rise: the last time before
 # the loss at which it lies more than 10 mV from its value at the loss.
-set settle {}
-set rows [lrange [split [string trim [read_file lines.txt]] \n] 1 end]
+set rows [read_levels lines.txt [llength $lines]]
 set final {}
 foreach row $rows {
     if {[lindex $row 0] > $lose} {

@@ -36,19 +36,7 @@ file copy -force [file join $root build cosim remtap_encoder_steady] [file join 
 cd $folder
 write_file sine.sp [converter_deck $root $header $netlist $period [join $spice_points " "] \
     10u $stop [edge $warmup] [edge [expr {$warmup + $samples}]] codes.txt]
-set before [child_cpu_seconds]
-set transistors [start sine]
-set failed [catch {
-    write_file parameters.sp [parameter_deck $root $header $netlist]
-    simulate parameters
-    write_file latch_levels.sp [latch_deck $root $header $netlist [read_file parameters.log]]
-    simulate latch_levels
-} message]
-finish $transistors
-if {$failed} {
-    error $message
-}
-set cpu [expr {[child_cpu_seconds] - $before}]
+set cpu [simulate_with_parameters $root $header $netlist sine]
 
 # The model decides at the clock source's edge, while the latches decide a
 # clock buffer and a latch aperture later, a delay that every tap shares.
