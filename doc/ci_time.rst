@@ -9,6 +9,17 @@ and in ``doc/crossings.rst``.
 Latest run
 ----------
 
+The clean run of ``bash .ci/run`` on commit e46e565, in a fresh clone with a
+copy of shared/ beside it and an empty HOME, took 32 minutes of wall time and
+193 CPU-minutes, with both configurations at ``SIGNOFF PASS`` and exit status
+0. Its circuits and benches are those of fa179c3, below. Each bench's own
+count was 3 to 11 % higher than in that run (the ramps 772 to 846
+CPU-seconds, the ready bench 521 and 522), which is the spread of CPU time
+between two runs on this machine.
+
+The run before it, on fa179c3, is the one that the README and the datasheet
+record.
+
 The clean run of ``bash .ci/run`` on commit fa179c3 with an empty HOME and
 CI=true took 31 minutes of wall time and 184 CPU-minutes of user and system
 time on 8 cores (``/usr/bin/time -v``), with no other work on the machine.

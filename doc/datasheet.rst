@@ -804,7 +804,7 @@ Not signed off
 The last CI run ended ``SIGNOFF OPEN``. The items below are what is not
 signed off, and ``signoff/pending`` lists the open ones.
 
-* The 4-bit run takes 184 CPU-minutes of CI against a target of 120,
+* The 4-bit run takes 184 to 193 CPU-minutes of CI against a target of 120,
   which would leave room for the 5-bit product under the cap of 200
   (``doc/ci_time.rst``).
 * At two crossings of the specification's ranges, both with fast passives,

@@ -797,3 +797,14 @@ next CI run stopped at ff_cold again, at 23 ns. At the configuration's
 reltol of 1e-4, with the shunt, the latch decks of the four ramps and of
 four model runs from that CI run all passed, with trip points within one
 step of those at 1e-3, at 60 to 68 CPU-seconds each in place of about 45.
+
+Metastability search step control at tt
+----------------------------------------
+
+With MNBC at 1.5 um and before the bias detector was placed in the flash,
+one of the fourteen trial transients of the metastability bench's trip
+search at tt stopped with a time step too small at 12 ns on node ibias, and
+the bench failed. The same bench on the old bias cell passed. Once the
+detector sat in the flash the bench passed at tt and ss_hot in every later
+run, in this session's shares and both CI runs. Nothing was changed for it,
+so the search's step control at that corner stays a hazard to watch.
