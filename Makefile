@@ -102,7 +102,7 @@ crossings: all
 	tclsh scripts/crossings_table.tcl build/crossings/spec/values.csv build/crossings.log \
 	  doc/crossings.rst $$(git rev-parse --short HEAD)
 
-# the skew bench confirmed with the latches clocked at taps 1, 8 and 15
+# sampling instants of the running latches at taps 1, 8 and 15
 clocked-skew: all
 	signoff sim offline/remtap_offline.toml clocked --corner tt,ss_cold,ss_hot,ff_cold \
 	  --out build/clocked | tee build/clocked.log

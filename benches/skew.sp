@@ -1,4 +1,4 @@
-remtap sampling delay of every tap under the full-scale sine
+remtap preamp delay of every tap under the full-scale sine, clock held low
 .include cells/remtap_flash.spice
 
 * At ss_cold the default sparse solver stalled in the DC sweep, so KLU is used.

@@ -94,7 +94,7 @@ Ports and supplies
      - input
      - dvdd
      - asynchronous reset of the capture and output registers and of ready,
-       active low
+       active low, held low until avdd and dvdd are within their ranges
    * - code[3:0]
      - output
      - dvdd
@@ -102,7 +102,8 @@ Ports and supplies
    * - ready
      - output
      - dvdd
-     - high while the codes are valid
+     - high while the codes are valid, with avdd and dvdd within their
+       ranges
 
 Operation
 ---------
@@ -146,6 +147,13 @@ on the same edge that registers the first valid code. Until then the code
 reads 0. The count covers the slowest bias line's settling after the
 detector's rise at clock rates up to 80 MHz.
 
+ready is valid only while avdd and dvdd are within their ranges. Nothing in
+the ready path senses avdd, the count is a fixed number of clkd edges, and
+with avdd well below its range the bias detector can report the current
+present. On a slow avdd ramp ready can therefore rise with wrong codes while
+avdd is still below its range, so the system holds rst_n low until both
+supplies are within their ranges.
+
 Timing
 ~~~~~~
 
@@ -158,7 +166,8 @@ Timing
    * - clock to latch output at 2 mV overdrive, worst tap and step
      - 1.25 ns (ff_cold) to 2.27 ns (ss_hot)
      - delay bench, CI run, extracted unit
-   * - spread of the taps' mean sampling delays under the full-scale sine
+   * - spread of the taps' mean preamp delays under the full-scale sine,
+       clk held low
      - 115 ps (ff_cold) to 217 ps (ss_hot)
      - skew bench, CI run, extracted unit
    * - latency from the sampling edge to the registered code
@@ -261,6 +270,7 @@ from the CI run unless its source names ``make datasheet-runs``.
      - 42.7 mV
      - 57.7 mV
      - 35.5 mV
+     - gm bench, extracted preamp
    * - least Vds minus Vdsat of the fold sinks and cascodes, mirrors and
        output cascodes, common mode 0.2 V to 2.8 V
      - at least 0.1 V (own row)
@@ -306,7 +316,8 @@ from the CI run unless its source names ``make datasheet-runs``.
      - 193 ps
      - 33 ps
      - delay bench, extracted unit
-   * - spread of the taps' mean sampling delays under the full-scale sine
+   * - spread of the taps' mean preamp delays under the full-scale sine,
+       clk held low
      - at most 225 ps (own row)
      - 155 ps
      - 125 ps
@@ -320,7 +331,7 @@ from the CI run unless its source names ``make datasheet-runs``.
      - 24.1 mV
      - 26.5 mV
      - skew bench, extracted unit
-   * - largest sampling delay
+   * - largest preamp delay under that sine, clk held low
      -
      - 1.90 ns
      - 1.85 ns
@@ -449,7 +460,7 @@ among comparator offset, ladder mismatch and tap-to-tap delay skew.
      - 0.05 LSB
      - 0.004 LSB (sigma 0.22 mV of the largest width error)
      - ladder bench, 30 samples, ``make datasheet-runs``, schematic
-   * - tap-to-tap sampling skew at 0.18 V/ns
+   * - tap-to-tap spread of the preamp delays at 0.18 V/ns, clk held low
      - 0.25 LSB (225 ps)
      - 0.17 LSB at tt (156 ps), 0.24 LSB at ss_hot (217 ps)
      - skew bench, CI run, extracted unit
@@ -460,7 +471,9 @@ among comparator offset, ladder mismatch and tap-to-tap delay skew.
 
 The skew is taken at the sine's steepest slope, at tap 8, although the
 taps with the largest delays are the outer ones, where the slope is 0.068
-V/ns. The share is therefore an upper bound.
+V/ns. The share is therefore an upper bound for the preamp delays with the
+clock held low. It is not a bound on the running converter's sampling
+instants, whose spread over the taps no CI bench measures.
 
 Power by block
 --------------
@@ -619,10 +632,10 @@ The sine bench (``make datasheet-runs``, extracted unit) runs 64 samples of
 the same sine on the whole transistor converter at tt and at ss_hot, and the
 model on the same piecewise-linear input with parameters from the same
 corner's deck. The model decides at the clock source's edge, while each latch
-decides a clock buffer and a latch aperture later, a delay that every tap
-shares and that the skew bench leaves out because it holds the clock low. The
-bench therefore also runs the model on the input advanced by a common delay of
-0 to 1 ns in steps of 25 ps.
+decides a clock buffer and a latch aperture later, a delay that the skew
+bench leaves out because it holds the clock low. The bench therefore also
+runs the model on the input advanced by a common delay of 0 to 1 ns in steps
+of 25 ps.
 
 .. list-table::
    :header-rows: 1
@@ -640,10 +653,10 @@ bench therefore also runs the model on the input advanced by a common delay of
      - 750 ps
      - 1 of 64, by one code
 
-So each tap's own delays in the model agree with the transistors once the
-common delay of the clock path is added. A common delay shifts the whole
-record in time and leaves SNDR as it is, so the model keeps its sampling
-instant at the clock edge.
+So the model's own delays need one common delay of the clock path added to
+follow the transistors' codes. A common delay shifts the whole record in time
+and leaves SNDR as it is, so the model keeps its sampling instant at the
+clock edge.
 
 Latch term check
 ~~~~~~~~~~~~~~~~
@@ -808,9 +821,9 @@ signed off, and ``signoff/pending`` lists the open ones.
   which would leave room for the 5-bit product under the cap of 200
   (``doc/ci_time.rst``).
 * At two crossings of the specification's ranges, both with fast passives,
-  the spread of the sampling delays is 246 and 257 ps against 225 ps, while
-  the sampling error holds at every crossing (``doc/crossings.rst``). The
-  drain resistor is a passive, and the path that it balances runs through an
+  the spread of the taps' mean preamp delays with the clock held low is 246
+  and 257 ps against 225 ps, while the sampling error holds at every crossing
+  (``doc/crossings.rst``). The drain resistor is a passive, and the path that it balances runs through an
   hv PMOS mirror.
 * The offset sigma at the middle tap at ss_hot is 8.4 mV against the
   design target of 8 mV, a stretch row. The lower load that settles a rail
@@ -824,7 +837,7 @@ signed off, and ``signoff/pending`` lists the open ones.
   to 3.8 mV at the input at ss_hot. At tap 8 the model's level spreads by
   2.0 mV less than the offset bench's trip point over the same 30 samples,
   against a target of 1 mV (Latch term check). The model decides at the
-  clock source's edge, which the sine bench shows the latches to follow by a
-  delay common to every tap.
+  clock source's edge with the preamp delays taken with the clock held low,
+  and the sine bench lines it up with the latches by one common delay.
 * The input-referred noise is an estimate from ``.noise`` and leaves out the
   latch's regeneration.

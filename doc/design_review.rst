@@ -398,3 +398,10 @@ the cases below.
        under a CPU-minute. One recorded run sets the model's levels beside
        the offset bench's sigma.
      - model bench and ramp, ``make latch-check``.
+   * - 43
+     - ready rose with wrong codes on a slow avdd ramp below range. Skew
+       rows with clk held low read as sampling skew.
+     - minor
+     - The datasheet asks for rst_n low until supplies are in range and
+       names the held clock.
+     - none

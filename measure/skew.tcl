@@ -13,7 +13,7 @@ proc skew::number {path number value} {
 # Reads the skew deck's data file. The sine line gives its mid-scale level
 # in V, amplitude in V and frequency in Hz, the taps line their count, and
 # each tap line the tap, its static level in V and its rising and falling
-# sampling delays in ps.
+# preamp delays in ps.
 proc skew::read_delays {path} {
     set channel [open $path r]
     set text [read $channel]

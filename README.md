@@ -56,7 +56,7 @@ configurations ended `SIGNOFF PASS`.
 | least folding-branch and return current at full drive (own) | at least 1 uA | 2.50, 2.32 uA | 2.34, 2.23 uA | 2.83, 2.61 uA | 2.24, 2.09 uA |
 | offset sigma at taps 1, 8 and 15, 30 samples (ss_hot own) | at most 15 mV | 6.7, 7.5, 8.8 mV | | 6.8, 8.4, 10.6 mV | |
 | delay at 2 mV overdrive, worst tap and step, rail steps included | at most 4 ns | 1.60 ns | 1.53 ns | 2.25 ns | 1.25 ns |
-| sampling skew, spread of the taps' mean delays under the full-scale sine (own) | at most 225 ps | 155 ps | 125 ps | 215 ps | 117 ps |
+| sampling skew, spread of the taps' mean preamp delays under the full-scale sine, clk held low (own) | at most 225 ps | 155 ps | 125 ps | 215 ps | 117 ps |
 | sampling error from those delays (own) | at most 40.6 mV | 23.1 mV | 22.7 mV | 24.1 mV | 26.5 mV |
 | codes other than 7 or 8, input within 1.2 uV of tap 8's trip (own) | 0 | 0 | | 0 | |
 | ibias at the bias detector's trip, rising and falling, over 10 uA (own) | 0.15 to 0.7 | 0.349, 0.350 | 0.267, 0.268 | 0.224, 0.224 | 0.474, 0.474 |
@@ -131,8 +131,9 @@ fails on `SIGNOFF FAIL`.
 Longer runs are make targets outside CI, with their results recorded in
 `doc/`: `make crossings` (the shortest bench of each block at the crossings
 of the specification's ranges, written to `doc/crossings.rst`), `make
-clocked-skew` (the clocked check of the sampling delays), `make latch-check`
-(the model's levels against the offset bench over its 30 samples), `make
+clocked-skew` (the sampling instants of the running latches at taps 1, 8 and
+15, not yet recorded for the drawn unit), `make latch-check` (the model's
+levels against the offset bench over its 30 samples), `make
 datasheet-runs` (noise, ladder mismatch, power by block, wake-up, and the
 transistor sine against the model, recorded in `doc/datasheet.rst`), `make
 pictures` and `make curves` (the datasheet's curves from a signoff run's
