@@ -9,13 +9,22 @@ and in ``doc/crossings.rst``.
 Latest run
 ----------
 
+The clean run of ``bash .ci/run`` on commit bfcebce, in a fresh clone with a
+copy of shared/ beside it, an empty HOME and CI=true, took 36 minutes of wall
+time and 215 CPU-minutes (``/usr/bin/time -v``), over the cap of 200. Both
+configurations ended ``SIGNOFF PASS``, the faults were caught 1 of 1 and 5 of
+5, and the run exited 0. Its circuits are those of fa179c3 and its benches
+those of e46e565 with the skew deck's title line changed, and no other work
+shared the machine. Each bench's own count was 16 to 33 % higher than in the fa179c3 run
+(the ramps 937 to 1037 CPU-seconds and 434 at 80 MS/s, the ready bench 572
+and 574, the model bench 151 to 175 a run).
+
 The clean run of ``bash .ci/run`` on commit e46e565, in a fresh clone with a
 copy of shared/ beside it and an empty HOME, took 32 minutes of wall time and
 193 CPU-minutes, with both configurations at ``SIGNOFF PASS`` and exit status
 0. Its circuits and benches are those of fa179c3, below. Each bench's own
 count was 3 to 11 % higher than in that run (the ramps 772 to 846
-CPU-seconds, the ready bench 521 and 522), which is the spread of CPU time
-between two runs on this machine.
+CPU-seconds, the ready bench 521 and 522).
 
 The run before it, on fa179c3, is the one that the README and the datasheet
 record.

@@ -817,9 +817,9 @@ Not signed off
 The last CI run ended ``SIGNOFF OPEN``. The items below are what is not
 signed off, and ``signoff/pending`` lists the open ones.
 
-* The 4-bit run takes 184 to 193 CPU-minutes of CI against a target of 120,
-  which would leave room for the 5-bit product under the cap of 200
-  (``doc/ci_time.rst``).
+* The 4-bit run takes 184 to 215 CPU-minutes of CI against a target of 120,
+  which would leave room for the 5-bit product under the cap of 200. The
+  latest run is over that cap (``doc/ci_time.rst``).
 * At two crossings of the specification's ranges, both with fast passives,
   the spread of the taps' mean preamp delays with the clock held low is 246
   and 257 ps against 225 ps, while the sampling error holds at every crossing
