@@ -15,9 +15,9 @@ time and 215 CPU-minutes (``/usr/bin/time -v``), over the cap of 200. Both
 configurations ended ``SIGNOFF PASS``, the faults were caught 1 of 1 and 5 of
 5, and the run exited 0. Its circuits are those of fa179c3 and its benches
 those of e46e565 with the skew deck's title line changed, and no other work
-shared the machine. Each bench's own count was 16 to 33 % higher than in the fa179c3 run
-(the ramps 937 to 1037 CPU-seconds and 434 at 80 MS/s, the ready bench 572
-and 574, the model bench 151 to 175 a run).
+shared the machine. Each bench's own count was 16 to 33 % higher than in the
+fa179c3 run (the ramps 937 to 1037 CPU-seconds and 434 at 80 MS/s, the ready
+bench 572 and 574, the model bench 151 to 175 a run).
 
 The clean run of ``bash .ci/run`` on commit e46e565, in a fresh clone with a
 copy of shared/ beside it and an empty HOME, took 32 minutes of wall time and

@@ -814,8 +814,9 @@ Curves
 Not signed off
 --------------
 
-The last CI run ended ``SIGNOFF OPEN``. The items below are what is not
-signed off, and ``signoff/pending`` lists the open ones.
+Both configurations of the last CI run ended ``SIGNOFF PASS``, because none
+of their checks failed. The items below lie outside those checks, and
+``signoff/pending`` lists the open ones.
 
 * The 4-bit run takes 184 to 215 CPU-minutes of CI against a target of 120,
   which would leave room for the 5-bit product under the cap of 200. The
@@ -823,8 +824,8 @@ signed off, and ``signoff/pending`` lists the open ones.
 * At two crossings of the specification's ranges, both with fast passives,
   the spread of the taps' mean preamp delays with the clock held low is 246
   and 257 ps against 225 ps, while the sampling error holds at every crossing
-  (``doc/crossings.rst``). The drain resistor is a passive, and the path that it balances runs through an
-  hv PMOS mirror.
+  (``doc/crossings.rst``). The drain resistor is a passive, and the path that
+  it balances runs through an hv PMOS mirror.
 * The offset sigma at the middle tap at ss_hot is 8.4 mV against the
   design target of 8 mV, a stretch row. The lower load that settles a rail
   step raises the latch's share.

@@ -106,7 +106,7 @@ The drawn unit, judged by `signoff/remtap_comparator.toml` in the same run:
 `signoff` is a tool that the project needs. It runs every bench at the locked
 corners and holds each figure to the specification. Only a run whose last line
 is `SIGNOFF PASS` is signed off. Open items are listed in `signoff/pending`, and
-while any remains the run ends `SIGNOFF OPEN`.
+a run in which only listed items fail ends `SIGNOFF OPEN`.
 
 The project also needs ngspice 45 with the kit's OSDI models, xschem, Magic,
 netgen, KLayout with its Python module, Icarus Verilog 13, Verilator 5,
